@@ -1,0 +1,54 @@
+#!/usr/bin/env python3
+# capmon function testbench
+
+import sys
+
+import harness
+from harness import measure
+
+DCC = 0.02
+WINDOW_PERIODS = 20
+RAMP_US = 1.0
+
+
+def run(env, name, cells, sel_offset):
+    timing = harness.timing(env)
+    sel_time = timing.first_sel(sel_offset)
+    tstop = sel_time + timing.wait + timing.windows(WINDOW_PERIODS)
+    wave = harness.simulate(env, name, cells, tstop, ramp_us=RAMP_US,
+                            sel_edges=[(sel_time, 1)])
+    t, v = wave["time"], wave["v(pad)"]
+    level = harness.threshold(env)
+
+    # f1 and f2 each from the last of two windows that must agree
+    before = measure.window_frequencies(t, v, level, timing.first_window, WINDOW_PERIODS, stop=sel_time, fit=True)
+    after = measure.window_frequencies(t, v, level, sel_time + timing.wait, WINDOW_PERIODS, fit=True)
+    t_k, f_k = measure.period_frequency(t, v, level)
+    overshoot = measure.overshoot_pct(t_k, f_k, sel_time, sel_time + timing.wait)
+    return before, after, overshoot
+
+
+def main():
+    env = harness.environment()
+    cells = harness.netlist_with_c2(env, DCC, "c2_plus2")
+    timing = harness.timing(env)
+
+    # select edge in PH1, then in PH2
+    before, after, overshoot = run(env, "function_ph1", cells, timing.ph1_offset)
+    _, after_ph2, _ = run(env, "function_ph2", cells, timing.ph2_offset)
+
+    f1, f2 = before[-1], after[-1]
+    harness.emit("f1_mhz", f1 / 1e6)
+    harness.emit("f2_mhz", f2 / 1e6)
+    harness.emit("alpha_select", measure.select_alpha(f1, f2, DCC))
+    harness.emit("overshoot_pct", overshoot)
+    harness.emit("settle_ppm", 1e6 * max(abs(before[-1] / before[-2] - 1), abs(after[-1] / after[-2] - 1)))
+    harness.emit("sel_phase_ppm", 1e6 * abs(after_ph2[-1] / f2 - 1))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:  # every failure must end the bench non-zero
+        harness.fail(f"{type(error).__name__}: {error}")
+    sys.exit(0)

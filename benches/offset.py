@@ -1,0 +1,53 @@
+#!/usr/bin/env python3
+# capmon equal-pair offset testbench
+
+import math
+import sys
+
+import harness
+from harness import measure
+
+DCC = 0.01
+WINDOW_CYCLES = 50
+
+# capacitor mismatch off, transistors keep theirs
+NO_CAP_MISMATCH = ".param sw_mm_cmim=0"
+
+
+def main():
+    env = harness.environment()
+    plan = harness.timing(env)
+    cells = harness.netlist_with_c2(env, 0.0, "equal")
+    span = 2 * WINDOW_CYCLES * harness.CLOCK_PERIOD
+
+    # select C1, then C2, then raise C2 by 1% to refer the difference
+    ends = [plan.first_window + span]
+    sel_time = (int(ends[0] / harness.CLOCK_PERIOD) + 1) * harness.CLOCK_PERIOD + plan.ph1_offset
+    ends.append(sel_time + plan.wait + span)
+    ends.append(ends[-1] + plan.wait + span)
+    wave = harness.simulate_core(env, "offset", cells, ends[-1] + 0.1e-6, [(sel_time, 1)],
+                                 [(ends[1], 1 + harness.C2_UNITS * DCC)], extra=NO_CAP_MISMATCH)
+    t = wave["time"]
+    bias = wave["i(vcopy)"]
+    results = []
+    for end in ends:
+        first = harness.cycle_mean(t, bias, end - span, WINDOW_CYCLES)
+        last = harness.cycle_mean(t, bias, end - span / 2, WINDOW_CYCLES)
+        results.append((first, last))
+    (_, i1), (_, i2), (_, i_plus) = results
+
+    # The ring scales both currents by the same transfer, so (dI/I)/(dlnI/dlnC) of the
+    # core equals (df/f)/alpha of the macro.
+    gain = math.log(i_plus / i2) / math.log(1 + DCC)
+    harness.emit("offset_pct", measure.offset_pct(i1, i2, gain))
+    harness.emit("offset_signed_pct", measure.offset_signed_pct(i1, i2, gain))
+    harness.emit("offset_gain", gain)
+    harness.emit("settle_ppm", 1e6 * max(abs(last / first - 1) for first, last in results[:2]))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:  # every failure must end the bench non-zero
+        harness.fail(f"{type(error).__name__}: {error}")
+    sys.exit(0)

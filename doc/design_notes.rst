@@ -1,0 +1,105 @@
+Design notes
+============
+
+Each entry is a failure met while the first transistor cut of capmon was built, with its
+cause and the fix that went into the netlists, testbenches or measurement code.
+
+Bias loop relaxes with the reservoir on VDD
+-------------------------------------------
+
+With the reservoir C_S of 1.5 pF from S to VDD and only device capacitance on VBP and VBN,
+the bias current of the switched-capacitor beta-multiplier relaxed at about 0.6 MHz, with S
+swinging between 1.40 and 1.58 V and the start-up leg firing once a cycle. Above the corner
+of C_S and the switched-capacitor resistor, S is held to VDD and MP2 acts as a plain mirror,
+so the loop gain becomes gm2/gm1. At the operating point MP2 always runs at a lower current
+density than MP1, so gm2/gm1 is above 1 and the loop has a real right-half-plane root
+whenever the poles on VBP and VBN are faster than the pole on S.
+
+The reservoir is now split: 0.75 pF from S to VDD, 0.5 pF from S across MP2's gate and
+source to VBP, which puts a zero in the loop, and 0.15 pF from VBP to VDD. A three-node
+small-signal model gives a closed-loop time constant of 0.48 us with a damping of 0.83,
+and the transistor-level function testbench shows 2.5% overshoot after a SEL step at tt.
+
+Default charge tolerance hides the switched charge
+--------------------------------------------------
+
+At reltol 1e-3 the ring read 11.6 MHz, and it moved by 4% when the maximum time step was
+changed from 0.2 ns to 0.15 ns. ngspice's default chgtol of 1e-14 C is larger than the
+6 fC that C moves each clock cycle, so the charge-based step control never acted on the
+switched-capacitor nodes. With chgtol 3e-16 the frequency agrees with a run at 1e-16 to
+1e-5 and the simulation is 2.5 times faster than at reltol 1e-4. Every testbench sets
+``reltol=1e-3 chgtol=3e-16`` and a 0.2 ns maximum step.
+
+Ring placed next to a subharmonic
+---------------------------------
+
+The ring block was sized for 9.5 MHz at a stand-in bias of 0.30 uA, but the bias core
+delivers 0.34 uA at tt, and the whole macro ran at 10.24 MHz, 2.4% from 50/5 MHz. The
+six ring load capacitors were widened from 4.0 to 4.3 um, which places the ring at
+8.91 MHz, midway between 50/6 and 50/5 MHz.
+
+Whole-macro transients too slow for the sign-off run
+----------------------------------------------------
+
+The first whole-macro transient took 27 s of CPU for each simulated microsecond. The ring
+had been written with every starve unit as its own instance (115 kit devices), and every
+instance is evaluated at each of the roughly 10,000 time points a microsecond that the
+50 MHz clock edges need. Parallel units are now multi-finger devices of the same unit
+width (66 instances), and with the tolerances above a microsecond costs about 15 s.
+Later points of a sweep are reached by altering C2's unit during one transient instead of
+restarting from the supply ramp.
+
+Window averages wander with the clock
+-------------------------------------
+
+Two successive 20-period windows of the settled ring differ by up to 70 ppm, although the
+bias has settled to better than 1e-5. The ring runs at close to 28/5 of the clock period,
+so the phase between ring edges and clock edges slides through a full cycle in about
+12 us, and each ring period is pulled slightly by supply and bias ripple according to that
+phase. A least-squares line through every crossing now gives each window's frequency,
+which removes the fast part of the jitter. The slow part remains, so the requirement that
+two windows agree to 2e-5 is not met, and it is listed as open.
+
+Stopped transients repeat their breakpoint
+------------------------------------------
+
+A transient that is stopped to alter C2 and then resumed writes the breakpoint time twice
+into its wrdata file, and the waveform reader refused the file because time did not
+increase. The reader drops a row that repeats the time of the row before it only when the
+caller asks for it, and it still refuses time that goes backwards.
+
+Measure results shadow node names
+---------------------------------
+
+In a scratch deck a ``meas`` result named ``vbn`` replaced the node vector ``v(vbn)``, so
+the written waveform showed the measured average at every time point. Measure results
+now never take a node's name.
+
+Averaging the bias current aliased the switching spikes
+-------------------------------------------------------
+
+The core testbench first averaged the bias current by interpolating it onto a 0.2 ns grid,
+which missed the nanosecond-wide switching spikes and read a ±0.1% wander. The average is
+now the trapezoid rule on the simulator's own time points over whole clock cycles.
+
+Ring block
+----------
+
+A narrow (w=0.5, l=8) leg on VBN lost gain, because its narrow-width threshold shift makes
+the mirror ratio depend on current in moderate inversion. It was replaced by a w=1, l=4
+leg. Cross-coupled latch inverters on the stage's own starved rails took starve current
+during every transition and dropped dln f/dln I to 0.89, so the latches got rails of their
+own with a fixed 2/7 share. LVT switches in the stages lowered the gain to 0.8 and were
+reverted. A first ripple measurement subtracted a quiet run and read 0.33, because the
+ring's phase drifts between runs. The 50 MHz line is now taken through a Hann window, which
+cannot separate the ripple from a ring harmonic within about 1 MHz of 50 MHz.
+
+Clock generator
+---------------
+
+The slowest driver edge at ss_cold was 201 ps with 1.68 um PMOS drivers, so the driver
+PMOS was widened to 2.0 um (167 ps). Making the delay stages long on one edge only sped up
+each stage, because it now drove minimum-length gates, and the non-overlap at ff_hot fell to
+0.54 ns. The long devices went from 0.8 to 1.1 um, which restored 0.75 ns at ff_hot. A
+relative include of the netlist from a scratch folder silently picked up an old copy,
+because ngspice searches the working folder first, so corner copies use absolute paths.

@@ -1,0 +1,29 @@
+* capmon switched-capacitor beta-multiplier
+.subckt capmon_bias VDD VSS S VBP VBN
+
+* K-ratio pair, K = 4
+xmp1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 8, Vov 0.24 V at 0.3 uA
+xmp2a VBN VBP S VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 13 at a quarter of the current
+xmp2b VBN VBP S VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp2c VBN VBP S VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp2d VBN VBP S VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* NMOS mirror
+xmn1 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 12, long for matching to the ring legs
+xmn2 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 12, diode
+
+* S reservoir, split for stability
+* A reservoir from S to VDD alone lets the loop gain rise to gm2/gm1 > 1 above its corner, and
+* the bias then relaxes at about 0.5 MHz. The part across MP2's gate-source puts a zero in the loop.
+xcsa S VDD sky130_fd_pr__cap_mim_m3_1 w=19.21 l=19.21 $ 0.75 pF, ripple on S near 5 mV
+xcsb S VBP sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pF, loop zero, damping 0.8
+xcp VBP VDD sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51 $ 0.15 pF, with the gates 0.3 pF on VBP
+
+* switched start-up leg
+xmss SU VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sense, copy of the bias current
+xmsp SU VBN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, trips near 10% of the current
+xmsi VBP SU VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injector, off once SU falls
+
+* wire loads (estimate)
+cw_su SU VSS 0.5f
+.ends capmon_bias
