@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # capmon sensitivity testbench
 
-import sys
 
 import harness
 from harness import measure
@@ -25,8 +24,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:  # every failure must end the bench non-zero
-        harness.fail(f"{type(error).__name__}: {error}")
-    sys.exit(0)
+    harness.run_bench(main)

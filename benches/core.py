@@ -2,7 +2,6 @@
 # capmon bias core testbench
 
 import math
-import sys
 
 import harness
 
@@ -28,11 +27,7 @@ def main():
     bias = wave["i(vcopy)"]
 
     # bias current over two windows at each C2
-    results = []
-    for end in ends:
-        first = harness.cycle_mean(t, bias, end - span, WINDOW_CYCLES)
-        last = harness.cycle_mean(t, bias, end - span / 2, WINDOW_CYCLES)
-        results.append((first, last))
+    results = harness.bias_windows(t, bias, ends, span, WINDOW_CYCLES)
     (_, i0), (_, i_plus), (_, i_minus) = results
     injector = harness.cycle_mean(t, wave[INJECTOR.lower()], ends[0] - span / 2, WINDOW_CYCLES)
 
@@ -45,8 +40,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:  # every failure must end the bench non-zero
-        harness.fail(f"{type(error).__name__}: {error}")
-    sys.exit(0)
+    harness.run_bench(main)

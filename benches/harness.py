@@ -32,6 +32,8 @@ MAXSTEP = "0.2n"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 CLOCK_PERIOD = 20e-9
+# run past the last window, so that rounding never leaves it outside the record
+TAIL = 0.1e-6
 SUPPLY_RESISTANCE = 10
 
 DECK = """* capmon {name} testbench
@@ -165,7 +167,7 @@ def simulate(env, name, netlist, tstop, ramp_us=1.0, clk_start_us=0.0, sel_edges
         name=name, header=env["header"], netlist=netlist, top=ROOT / "netlist" / "capmon.spice",
         extra=extra, ramp=f"{max(ramp_us, 1e-3) * 1e-6:.6e}", vdd=vdd, rsup=SUPPLY_RESISTANCE,
         clk_start=f"{clk_start_us * 1e-6:.6e}", sel_pwl=sel_pwl(vdd, sel_edges), ic=ic,
-        options=options, save=save, run=run_lines(tstop, maxstep, alters), wave=wave.name))
+        options=options, save=save, run=run_lines(tstop + TAIL, maxstep, alters), wave=wave.name))
     run_ngspice(folder, name)
     return read_wrdata(wave, breakpoints=True)
 
@@ -253,6 +255,21 @@ def emit(name, value):
 def fail(message):
     print(f"bench error: {message}", file=sys.stderr, flush=True)
     sys.exit(1)
+
+
+def run_bench(main):
+    """Run a command bench's main; every failure must end the bench non-zero."""
+    try:
+        main()
+    except Exception as error:
+        fail(f"{type(error).__name__}: {error}")
+    sys.exit(0)
+
+
+def bias_windows(t, bias, ends, span, cycles):
+    """Bias current over the two halves of span before each end, as (first, last) pairs."""
+    return [(cycle_mean(t, bias, end - span, cycles), cycle_mean(t, bias, end - span / 2, cycles))
+            for end in ends]
 
 
 class Timing:

@@ -2,7 +2,6 @@
 # capmon equal-pair offset testbench
 
 import math
-import sys
 
 import harness
 from harness import measure
@@ -29,11 +28,7 @@ def main():
                                  [(ends[1], 1 + harness.C2_UNITS * DCC)], extra=NO_CAP_MISMATCH)
     t = wave["time"]
     bias = wave["i(vcopy)"]
-    results = []
-    for end in ends:
-        first = harness.cycle_mean(t, bias, end - span, WINDOW_CYCLES)
-        last = harness.cycle_mean(t, bias, end - span / 2, WINDOW_CYCLES)
-        results.append((first, last))
+    results = harness.bias_windows(t, bias, ends, span, WINDOW_CYCLES)
     (_, i1), (_, i2), (_, i_plus) = results
 
     # The ring scales both currents by the same transfer, so (dI/I)/(dlnI/dlnC) of the
@@ -46,8 +41,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:  # every failure must end the bench non-zero
-        harness.fail(f"{type(error).__name__}: {error}")
-    sys.exit(0)
+    harness.run_bench(main)

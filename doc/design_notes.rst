@@ -20,6 +20,18 @@ source to VBP, which puts a zero in the loop, and 0.15 pF from VBP to VDD. A thr
 small-signal model gives a closed-loop time constant of 0.48 us with a damping of 0.83,
 and the transistor-level function testbench shows 2.5% overshoot after a SEL step at tt.
 
+Idle plate floats and leaks at ff_hot
+-------------------------------------
+
+At ff_hot the ring frequency crept upward by 250 ppm over 24 us after C2 was selected,
+with the supply's series resistance in place or removed, and a SEL edge in PH1 or in PH2
+left f2 360 ppm apart after the usual wait. C1's top plate floated behind its open select
+gate from power-up, and the gate's leakage from X charged it for tens of microseconds.
+That leakage is charge that C does not set, and at 85 C it cost about 1% of the bias
+current. Each top plate now has a minimum PMOS that parks it at VDD while it is not
+selected, so the idle plate sits at X's PH1 level and its leakage is constant. The drift
+went away (82 ppm peak to peak of window scatter, no trend), and the ring ran 1% faster.
+
 Default charge tolerance hides the switched charge
 --------------------------------------------------
 
@@ -103,3 +115,33 @@ each stage, because it now drove minimum-length gates, and the non-overlap at ff
 0.54 ns. The long devices went from 0.8 to 1.1 um, which restored 0.75 ns at ff_hot. A
 relative include of the netlist from a scratch folder silently picked up an old copy,
 because ngspice searches the working folder first, so corner copies use absolute paths.
+
+Attempts on rows still open
+---------------------------
+
+The rows below are still missed and stand on ``signoff/pending``. Each attempt is listed
+with the run that measured it.
+
+``settle_function`` (two 20-period windows within 20 ppm):
+
+1. Windows from the two end crossings, first window 8 us after the ramp: 70.6 ppm at tt
+   (function, signoff sim).
+2. Least-squares line through every crossing of each window, same data: 73 ppm at tt,
+   which showed that the difference is a slow wander and not edge jitter.
+3. Idle plates parked at VDD, which removed a real drift at ff_hot: 54.7 ppm at ff_hot
+   (function, signoff sim). The remaining wander follows the ring's phase against the
+   clock, so the next step is to reduce the coupling of the clock into the ring, or to
+   average over a whole beat cycle.
+
+``timestep`` (nominal point within 20 ppm at half the maximum step): 170 ppm between
+0.2 ns and 0.15 ns in scratch runs at reltol 1e-3 and chgtol 1e-16, 90 ppm at reltol 1e-4,
+and 92 ppm with the testbench settings (timestep, signoff sim at tt). The same slow wander
+sets this figure.
+
+``ring_gain`` (0.9 budget): 0.855 at ff_hot in the first ring cut, 0.881 after the load
+capacitors were widened to 4.3 um (ring, signoff sim). Only one attempt was made on this
+row in the present cut.
+
+``ring_ripple`` (1e-4 budget): 1.2e-3 at ss_cold in the first cut with the ring's own
+harmonic inside the measurement, 2.6e-4 at ss_cold and 1.9e-4 at ff_hot after the load
+change (ring, signoff sim). Only one design attempt was made on this row.

@@ -60,7 +60,9 @@ those of ``signoff/capmon.toml``, and rows are named as there.
    * - DR-6
      - A SEL edge in PH2 drains 86 fC from S and leaves f2 0.15% off after the usual wait.
      - moderate
-     - The SEL latch in ``capmon_pair`` is transparent only in PH1.
+     - The SEL latch in ``capmon_pair`` is transparent only in PH1. The transistor cut
+       also showed the idle plate floating and leaking at ff_hot (design notes), so each
+       idle plate is parked at VDD.
      - ``function`` runs the SEL edge in PH1 and in PH2. Row ``sel_phase``
        (``function.sel_phase_ppm``, at most 100 ppm). The offset testbench runs the edge
        in PH1 only.
@@ -124,5 +126,6 @@ those of ``signoff/capmon.toml``, and rows are named as there.
      - The first window opens 2 us after the ramp (start-up) plus 4 us, ten times the
        0.4 us closed-loop time constant read from the alpha run's step response. Two
        windows must agree within 2e-5.
-     - Rows ``settle_function`` and ``settle_offset``. The agreement is not met because of
-       a slow beat with the clock (design notes), so both are open.
+     - Rows ``settle_function`` and ``settle_offset``. The offset testbench's current
+       windows agree within 20 ppm. The ring's windows do not, because of a slow beat with
+       the clock (design notes), so ``settle_function`` is open.

@@ -21,7 +21,7 @@ xcp VBP VDD sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51 $ 0.15 pF, with the gates 0
 
 * switched start-up leg
 xmss SU VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sense, copy of the bias current
-xmsp SU VBN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, trips near 10% of the current
+xmsp SU VBN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, long so that the sense copy wins once the bias runs
 xmsi VBP SU VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injector, off once SU falls
 
 * wire loads (estimate)

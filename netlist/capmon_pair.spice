@@ -29,6 +29,12 @@ xmt1p T1 SEL_I X VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xmt2n T2 SEL_I X VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NMOS half idle, X stays near VDD
 xmt2p T2 SELB_I X VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, Ron about 9 kOhm
 
+* park the idle plate at VDD
+* A plate left floating behind its open gate leaks towards X for tens of microseconds at
+* ff_hot, and that leakage is charge C does not set. Held at VDD it matches X in PH1.
+xmk1 T1 SELB_I VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, minimum
+xmk2 T2 SEL_I VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, minimum
+
 * phase switches
 xmp1 X PH1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, Ron x 50 fF under 1 ns
 xmp2 X PH2B S VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, Ron x 50 fF under 1 ns

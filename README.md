@@ -50,7 +50,40 @@ through `signoff sim` at the corner given. Runs are named by the testbench of
 
 | Figure | tt | ss_cold | ff_hot | Limit | Run |
 |---|---|---|---|---|---|
-RESULTS_TABLE
+RESULTS_TABLE_FROM_CI
+
+## Testbenches
+
+Every whole-macro testbench drives CLK and SEL through `sky130_fd_sc_hd__buf_2` from sources
+with 100 ps and 200 ps edges, feeds VDD through 10 Ohm, and loads OUT with
+`sky130_fd_sc_hd__buf_16` on its own supply, driving 2 pF. Frequency is the slope of a
+least-squares line through the rising crossings of the pad output over 20 ring periods,
+after the supply ramp plus 2 us of start-up and 4 us of settling (ten times the 0.4 us
+closed-loop time constant seen at tt). dC/C is applied to one of C2's two units, either by
+resizing it in the netlist with the kit's dw or by altering its capacitance to the value
+that the kit's model gives the resized unit.
+
+| Testbench | What it runs | Figures |
+|---|---|---|
+| `function` | whole macro, 1 us ramp, SEL low then high with C2 = C1 + 2%, once with the SEL edge in PH1 and once in PH2 | `alpha_select`, `overshoot_pct`, `f1_mhz`, `f2_mhz`, `settle_ppm`, `sel_phase_ppm` |
+| `alpha` | whole macro, C2 selected at 0, +1% and -1% in one transient | `alpha` (twice), `f_mhz` (three times) |
+| `linearity` | whole macro, C2 from -2% to +2% in 0.25% steps in one transient | `alpha_spread_pct` of the 16 step alphas ln(f_k+1/f_k)/ln(C_k+1/C_k) |
+| `offset` | clock generator and core with the ring's input legs as load, equal pair, SEL low then high, then C2 + 1% | `offset_pct`, `offset_signed_pct` |
+| `startup` | whole macro with a 1 or 10 us ramp and the clock starting at 0 or 5 us, beside a reference macro started above its operating point | `t90_us` |
+| `power` | whole macro, settled, 1.8 V and 27 C | `power_uw` |
+| `core` | clock generator and core | `dlni_dlnc`, `leg_ppm`, `bias_ua` |
+| `timestep` | whole macro, nominal point at 0.2 ns and 0.1 ns maximum step | `timestep_ppm` |
+| `clkgen`, `ring` | each block alone with a stand-in driver or bias | non-overlap, ring gain and 50 MHz ripple |
+
+The offset testbench reads the bias current through a copy of MN2 instead of the ring
+frequency. The ring scales C1's and C2's current by the same transfer, so the current
+difference referred through the core's own dlnI/dlnC equals (df/f)/alpha, and each of its
+31 runs costs a third of a whole-macro run. The start-up testbench takes its final
+frequency from the reference macro, so a bias that sticks low fails instead of reading as
+settled.
+
+The simulator settings are `reltol=1e-3 chgtol=3e-16` with a 0.2 ns maximum step. A
+whole-macro transient costs about 15 s of CPU for each simulated microsecond.
 
 ## Use
 
