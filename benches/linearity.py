@@ -20,8 +20,9 @@ def main():
     results = harness.sweep(env, "linearity", cells, fractions, step_wait=STEP_WAIT, count=1)
     frequencies = [frequency for frequency, _ in results]
     for k, (dcc, (frequency, settle)) in enumerate(zip(fractions, results)):
-        print(f"point {k}: dC/C = {100 * dcc:+.2f}%, f = {frequency / 1e6:.6f} MHz, "
-              f"windows agree to {1e6 * settle:.1f} ppm", flush=True)
+        agreement = f"windows agree to {1e6 * settle:.1f} ppm" if k == 0 else "one window"
+        print(f"point {k}: dC/C = {100 * dcc:+.2f}%, f = {frequency / 1e6:.6f} MHz, {agreement}",
+              flush=True)
 
     # step sensitivity on the capacitances applied
     capacitances = [1 + dcc for dcc in fractions]

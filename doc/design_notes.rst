@@ -116,6 +116,17 @@ each stage, because it now drove minimum-length gates, and the non-overlap at ff
 relative include of the netlist from a scratch folder silently picked up an old copy,
 because ngspice searches the working folder first, so corner copies use absolute paths.
 
+Ring pulled by the eighth subharmonic at ss_cold
+------------------------------------------------
+
+At ss_cold the ring runs at 6.24 MHz, 0.2% below 50/8 MHz, and the linearity sweep from
+-2% to +2% crosses 6.25 MHz. The two step alphas on either side of that point read 1.125
+and 1.344 against 1.20 to 1.24 elsewhere, so the ring is pulled toward the subharmonic and
+the spread is 17.9% (linearity, CI sign-off run). At tt (8.98 MHz) the spread is 6.7%. The
+filtered mirror legs hold the bias ripple on the starve current near 1e-4, so the pull
+must also come through the shared supply or the ring's own gate lines. It is not fixed in
+this cut, and the row is open.
+
 Attempts on rows still open
 ---------------------------
 
@@ -132,6 +143,11 @@ with the run that measured it.
    (function, signoff sim). The remaining wander follows the ring's phase against the
    clock, so the next step is to reduce the coupling of the clock into the ring, or to
    average over a whole beat cycle.
+
+``linearity`` (spread of the step alphas at most 10%): 3.5% at tt before the idle plates
+were parked (linearity, signoff sim), 6.7% at tt and 17.9% at ss_cold after (linearity, CI
+sign-off run). Only one design attempt touched this row, and the cause at ss_cold is the
+pull toward 50/8 MHz described above.
 
 ``timestep`` (nominal point within 20 ppm at half the maximum step): 170 ppm between
 0.2 ns and 0.15 ns in scratch runs at reltol 1e-3 and chgtol 1e-16, 90 ppm at reltol 1e-4,

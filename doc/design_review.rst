@@ -103,7 +103,9 @@ those of ``signoff/capmon.toml``, and rows are named as there.
      - serious
      - Linearity runs with the ring trimmed, in a testbench copy only, to centre on 10 and
        12.5 MHz.
-     - Not built yet, on the pending list as ``linearity_subharmonic``.
+     - Not built yet, on the pending list as ``linearity_subharmonic``. The case held
+       without a trim: at ss_cold the ring sits 0.2% below 50/8 MHz and the plain
+       linearity sweep reads a 17.9% spread, so row ``linearity`` is open.
    * - R2-2
      - The alpha, offset and frequency rows for the extracted core sit in a configuration
        that simulates schematics, so the offset bench sees a perfect pair.

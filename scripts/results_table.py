@@ -14,13 +14,13 @@ def main():
         sys.exit("usage: results_table.py signoff/NAME.toml build/signoff/NAME/spec/values.csv")
     config = Path(sys.argv[1])
     rows = {}
-    for path in (config, config.parent / f"{config.stem}.limits.toml"):
+    for path in (config.parent / f"{config.stem}.limits.toml", config):
         for spec in tomllib.loads(path.read_text()).get("spec", []):
             rows[spec["name"]] = spec
     values = {}
     with open(sys.argv[2], newline="") as handle:
         for record in csv.DictReader(handle):
-            corner = record["where"].split()[0]
+            corner = record["where"].replace(",", " ").split()[0]
             values.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))
     if not values:
         sys.exit(f"results_table: no figures in {sys.argv[2]}")

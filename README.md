@@ -44,13 +44,43 @@ schematic until then, and the drawn core is on the pending list.
 
 ## Results
 
-Every figure below is from the schematic, simulated in ngspice with the kit's models
-through `signoff sim` at the corner given. Runs are named by the testbench of
-`signoff/capmon.toml`.
+Every figure below is from the schematic, simulated in ngspice with the kit's models by
+the CI sign-off run of commit c294f91 (`signoff run signoff/capmon.toml`, in a clean
+clone). `scripts/results_table.py` generated the table from that run's
+`build/signoff/capmon/spec/values.csv`. Each cell is the worst value at that corner (the
+range, for a row with two bounds), and each row names its testbench in
+`signoff/capmon.toml`. alpha, offset and frequency are set on the extracted core, which is
+not drawn yet, so their figures here are the schematic's. offset_mismatch is the mean and
+3 sigma of 30 seeded samples at tt. Rows after power are the project's own budgets.
 
-| Figure | tt | ss_cold | ff_hot | Limit | Run |
+| Row | tt | ss_cold | ff_hot | Limit | Unit |
 |---|---|---|---|---|---|
-RESULTS_TABLE_FROM_CI
+| function_typ | 1.227 |  |  | at least 0.9 |  |
+| function | 1.227 | 1.218 | 1.108 | at least 0.9 |  |
+| alpha | 1.226 | 1.207 | 1.103 | at least 0.9 |  |
+| alpha_stretch (stretch) | 1.226 |  |  | at least 1.2 |  |
+| linearity | 6.718 | 17.89 | 7.118 | at most 10 | % |
+| offset | 0.03872 |  |  | at most 0.3 | % |
+| offset_stretch (stretch) | 0.03872 |  |  | at most 0.1 | % |
+| offset_mismatch | -0.04763 to 0.04492 |  |  | -0.5 to 0.5 | % |
+| frequency | 8.872 to 9.092 | 6.163 to 6.315 | 11.73 to 11.99 | 3 to 30 | MHz |
+| startup | 2.314 | 2.894 | 2.041 | at most 4 | us |
+| stability | 1.658 | 2.299 | 5.188 | at most 20 | % |
+| power | 36.12 | 37.46 | 35.45 | at most 150 | uW |
+| startup_leg | 0.3319 | 0.0005541 | 53.26 | at most 1000 | ppm |
+| sel_phase | 5.262 | 56.66 | 36.94 | at most 100 | ppm |
+| timestep | 91.6 |  |  | at most 20 | ppm |
+| settle_function | 24.98 | 222.2 | 54.74 | at most 20 | ppm |
+| settle_offset | 15.34 |  |  | at most 20 | ppm |
+| nonoverlap_min | 1.012 | 1.561 | 0.7516 | at least 0.5 | ns |
+| nonoverlap_max | 1.02 | 1.579 | 0.761 | at most 2 | ns |
+| ring_gain | 0.9404 | 0.9921 | 0.8814 | at least 0.9 |  |
+| ring_ripple | 8.069e-05 | 0.0002576 | 0.0001884 | at most 0.0001 |  |
+
+Five rows are missed and stand on `signoff/pending` with their reasons: linearity at
+ss_cold, where the ring is pulled toward 50/8 MHz, timestep, settle_function, ring_gain at
+ff_hot and ring_ripple. The whole CI run took 44 minutes on 8 cores (5.3 hours of CPU), and
+the linearity testbench at ss_cold, one transient of 28 minutes, sets its length.
 
 ## Testbenches
 
