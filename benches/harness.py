@@ -57,7 +57,7 @@ xbsel sel_src 0 0 drv drv sel sky130_fd_sc_hd__buf_2
 xdut vdd 0 clk sel out capmon
 xpad out 0 0 vpad vpad pad sky130_fd_sc_hd__buf_16
 cpad pad 0 2p
-{ic}
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -157,7 +157,7 @@ def run_lines(tstop, maxstep, alters):
 
 
 def simulate(env, name, netlist, tstop, ramp_us=1.0, clk_start_us=0.0, sel_edges=(),
-             extra="", ic="", save="", maxstep=MAXSTEP, options=OPTIONS, alters=()):
+             extra="", save="", maxstep=MAXSTEP, options=OPTIONS, alters=()):
     """Write and run one whole-macro transient, return its waveforms."""
     folder = env["dir"]
     wave = folder / f"{name}.dat"
@@ -166,7 +166,7 @@ def simulate(env, name, netlist, tstop, ramp_us=1.0, clk_start_us=0.0, sel_edges
     deck.write_text(DECK.format(
         name=name, header=env["header"], netlist=netlist, top=ROOT / "netlist" / "capmon.spice",
         extra=extra, ramp=f"{max(ramp_us, 1e-3) * 1e-6:.6e}", vdd=vdd, rsup=SUPPLY_RESISTANCE,
-        clk_start=f"{clk_start_us * 1e-6:.6e}", sel_pwl=sel_pwl(vdd, sel_edges), ic=ic,
+        clk_start=f"{clk_start_us * 1e-6:.6e}", sel_pwl=sel_pwl(vdd, sel_edges),
         options=options, save=save, run=run_lines(tstop + TAIL, maxstep, alters), wave=wave.name))
     run_ngspice(folder, name)
     return read_wrdata(wave, breakpoints=True)
@@ -308,23 +308,8 @@ def timing(env, ramp_us=1.0, clk_start_us=0.0):
     return Timing(env, ramp_us, clk_start_us)
 
 
-def settled_frequency(env, name, cells, periods=20, save="", maxstep=MAXSTEP, extra=""):
-    """Ring frequency with C2 selected, from the last of two windows after the supply ramp.
-
-    Returns the last window's frequency, the relative change between the two windows,
-    and the waveforms.
-    """
-    plan = timing(env)
-    sel_time = 10 * CLOCK_PERIOD + plan.ph1_offset
-    tstop = plan.first_window + plan.windows(periods)
-    wave = simulate(env, name, cells, tstop, sel_edges=[(sel_time, 1)], save=save,
-                    maxstep=maxstep, extra=extra)
-    windows = measure.window_frequencies(wave["time"], wave["v(pad)"], threshold(env),
-                                         plan.first_window, periods, fit=True)
-    return windows[-1], abs(windows[-1] / windows[-2] - 1), wave
-
-
-def sweep(env, name, cells, fractions, periods=20, step_wait=None, extra="", count=2):
+def sweep(env, name, cells, fractions, periods=20, step_wait=None, extra="", count=2,
+          maxstep=MAXSTEP):
     """Ring frequency with C2 selected at each dC/C in fractions, in one transient.
 
     The first point settles from the supply ramp, each later one after C2's unit is
@@ -346,7 +331,8 @@ def sweep(env, name, cells, fractions, periods=20, step_wait=None, extra="", cou
     first = 1 + C2_UNITS * fractions[0]
     if fractions[0] != 0:
         alters.insert(0, (plan.start, first))
-    wave = simulate(env, name, cells, tstop, sel_edges=[(sel_time, 1)], alters=alters, extra=extra)
+    wave = simulate(env, name, cells, tstop, sel_edges=[(sel_time, 1)], alters=alters, extra=extra,
+                    maxstep=maxstep)
 
     results = []
     level = threshold(env)

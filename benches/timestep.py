@@ -10,8 +10,8 @@ def main():
     cells = harness.netlist_with_c2(env, 0.0, "nominal")
 
     # run the nominal point at the usual and at half the maximum step
-    f_usual, _, _ = harness.settled_frequency(env, "timestep_usual", cells)
-    f_fine, _, _ = harness.settled_frequency(env, "timestep_fine", cells, maxstep="0.1n")
+    [(f_usual, _)] = harness.sweep(env, "timestep_usual", cells, [0.0])
+    [(f_fine, _)] = harness.sweep(env, "timestep_fine", cells, [0.0], maxstep="0.1n")
 
     harness.emit("f_usual_mhz", f_usual / 1e6)
     harness.emit("f_fine_mhz", f_fine / 1e6)

@@ -2,13 +2,16 @@ Design notes
 ============
 
 Each entry is a failure met while the first transistor cut of capmon was built, with its
-cause and the fix that went into the netlists, testbenches or measurement code.
+cause and the fix that went into the netlists, testbenches or measurement code. Every
+figure is from the schematic in ngspice. "CI run" means the sign-off run of ``.ci/run``
+on commit 3612195. "Scratch run" means a deck written for the diagnosis and not kept in
+the project, and ``signoff sim`` runs name their testbench.
 
 Bias loop relaxes with the reservoir on VDD
 -------------------------------------------
 
-With the reservoir C_S of 1.5 pF from S to VDD and only device capacitance on VBP and VBN,
-the bias current of the switched-capacitor beta-multiplier relaxed at about 0.6 MHz, with S
+In a scratch run of the core at tt with pulse-source phases, with the reservoir C_S of
+1.5 pF from S to VDD and only device capacitance on VBP and VBN, the bias current of the switched-capacitor beta-multiplier relaxed at about 0.6 MHz, with S
 swinging between 1.40 and 1.58 V and the start-up leg firing once a cycle. Above the corner
 of C_S and the switched-capacitor resistor, S is held to VDD and MP2 acts as a plain mirror,
 so the loop gain becomes gm2/gm1. At the operating point MP2 always runs at a lower current
@@ -17,55 +20,63 @@ whenever the poles on VBP and VBN are faster than the pole on S.
 
 The reservoir is now split: 0.75 pF from S to VDD, 0.5 pF from S across MP2's gate and
 source to VBP, which puts a zero in the loop, and 0.15 pF from VBP to VDD. A three-node
-small-signal model gives a closed-loop time constant of 0.48 us with a damping of 0.83,
-and the transistor-level function testbench shows 2.5% overshoot after a SEL step at tt.
+small-signal model gives a closed-loop time constant of 0.48 us with a damping of 0.83.
+The function testbench shows 1.7% overshoot after a SEL step at tt and 5.2% at ff_hot
+(CI run), and the alpha testbench's step response at tt gives a closed-loop time constant
+of about 0.4 us (``signoff sim`` before the idle plates were parked).
 
 Idle plate floats and leaks at ff_hot
 -------------------------------------
 
 At ff_hot the ring frequency crept upward by 250 ppm over 24 us after C2 was selected,
-with the supply's series resistance in place or removed, and a SEL edge in PH1 or in PH2
-left f2 360 ppm apart after the usual wait. C1's top plate floated behind its open select
+with the supply's series resistance in place or removed (two scratch copies of the function
+testbench), and a SEL edge in PH1 or in PH2 left f2 360 ppm apart after the usual wait
+(function, ``signoff sim`` at ff_hot). C1's top plate floated behind its open select
 gate from power-up, and the gate's leakage from X charged it for tens of microseconds.
 That leakage is charge that C does not set, and at 85 C it cost about 1% of the bias
 current. Each top plate now has a minimum PMOS that parks it at VDD while it is not
 selected, so the idle plate sits at X's PH1 level and its leakage is constant. The drift
-went away (82 ppm peak to peak of window scatter, no trend), and the ring ran 1% faster.
+went away (82 ppm peak to peak of window scatter, no trend, in the same scratch copy), the
+ring ran 1% faster, and f2 now moves by 37 ppm with the SEL edge's phase at ff_hot (CI run).
 
 Default charge tolerance hides the switched charge
 --------------------------------------------------
 
-At reltol 1e-3 the ring read 11.6 MHz, and it moved by 4% when the maximum time step was
+In scratch whole-macro runs at tt, at reltol 1e-3 the ring read 11.6 MHz, and it moved by 4% when the maximum time step was
 changed from 0.2 ns to 0.15 ns. ngspice's default chgtol of 1e-14 C is larger than the
 6 fC that C moves each clock cycle, so the charge-based step control never acted on the
 switched-capacitor nodes. With chgtol 3e-16 the frequency agrees with a run at 1e-16 to
-1e-5 and the simulation is 2.5 times faster than at reltol 1e-4. Every testbench sets
+1e-5 and the simulation is about three times faster than at reltol 1e-4 (scratch runs). Every testbench sets
 ``reltol=1e-3 chgtol=3e-16`` and a 0.2 ns maximum step.
 
 Ring placed next to a subharmonic
 ---------------------------------
 
 The ring block was sized for 9.5 MHz at a stand-in bias of 0.30 uA, but the bias core
-delivers 0.34 uA at tt, and the whole macro ran at 10.24 MHz, 2.4% from 50/5 MHz. The
-six ring load capacitors were widened from 4.0 to 4.3 um, which places the ring at
-8.91 MHz, midway between 50/6 and 50/5 MHz.
+delivers 0.34 uA at tt (core, CI run), and the whole macro ran at 10.24 MHz, 2.4% from
+50/5 MHz (scratch run). The six ring load capacitors were widened from 4.0 to 4.3 um,
+which places the ring at 8.98 MHz at tt (function, CI run), between 50/6 and 50/5 MHz. At
+ss_cold it then runs at 6.24 MHz, close to 50/8 MHz, which is listed below.
 
 Whole-macro transients too slow for the sign-off run
 ----------------------------------------------------
 
-The first whole-macro transient took 27 s of CPU for each simulated microsecond. The ring
+The first whole-macro transient took 27 s of CPU for each simulated microsecond (function,
+``signoff sim`` at tt). The ring
 had been written with every starve unit as its own instance (115 kit devices), and every
 instance is evaluated at each of the roughly 10,000 time points a microsecond that the
 50 MHz clock edges need. Parallel units are now multi-finger devices of the same unit
-width (66 instances), and with the tolerances above a microsecond costs about 15 s.
+width (66 instances), and with the tolerances above a microsecond costs about 14 s
+(function, CI run).
 Later points of a sweep are reached by altering C2's unit during one transient instead of
 restarting from the supply ramp.
 
 Window averages wander with the clock
 -------------------------------------
 
-Two successive 20-period windows of the settled ring differ by up to 70 ppm, although the
-bias has settled to better than 1e-5. The ring runs at close to 28/5 of the clock period,
+Two successive 20-period windows of the settled ring differed by 70 ppm at tt (function,
+``signoff sim``) and differ by 25 ppm at tt and 222 ppm at ss_cold (CI run), although the
+bias settles with a 0.4 us time constant. The ring runs at close to 28/5 of the clock period,
 so the phase between ring edges and clock edges slides through a full cycle in about
 12 us, and each ring period is pulled slightly by supply and bias ripple according to that
 phase. A least-squares line through every crossing now gives each window's frequency,
@@ -77,8 +88,29 @@ Stopped transients repeat their breakpoint
 
 A transient that is stopped to alter C2 and then resumed writes the breakpoint time twice
 into its wrdata file, and the waveform reader refused the file because time did not
-increase. The reader drops a row that repeats the time of the row before it only when the
+increase (alpha, ``signoff sim`` at tt). The function testbench failed the same way at
+ss_cold and ff_hot, where two points either side of the SEL source's breakpoint printed
+alike. The reader drops a row that repeats the time of the row before it only when the
 caller asks for it, and it still refuses time that goes backwards.
+
+Last window ran past the record
+-------------------------------
+
+The first linearity run at tt lost its 28 minutes of simulation at the very end, because
+the last window closed at the transient's stop time and rounding put it a hair outside the
+record. Every whole-macro transient now runs 0.1 us past its last window. The same run at
+ss_cold then ran past the testbench's 30-minute limit beside seven other runs, so the
+linearity testbench has 75 minutes.
+
+Offset runs too costly on the whole macro
+-----------------------------------------
+
+The offset row needs 31 runs at tt, and on the whole macro each would have cost about
+500 s of CPU. The offset testbench now simulates the clock generator and the core with the
+ring's input legs as load, reads the bias current through a copy of MN2 and refers the
+difference through the core's own dlnI/dlnC. Because the ring scales C1's and C2's current
+by the same transfer, this equals (df/f)/alpha to first order, and a run costs about 120 s
+(offset, CI run).
 
 Measure results shadow node names
 ---------------------------------
@@ -91,7 +123,8 @@ Averaging the bias current aliased the switching spikes
 -------------------------------------------------------
 
 The core testbench first averaged the bias current by interpolating it onto a 0.2 ns grid,
-which missed the nanosecond-wide switching spikes and read a ±0.1% wander. The average is
+which missed the nanosecond-wide switching spikes and read a ±0.1% wander (core,
+``signoff sim`` at tt). It also read the current with the wrong sign. The average is
 now the trapezoid rule on the simulator's own time points over whole clock cycles.
 
 Ring block

@@ -5,7 +5,8 @@ The plan of capmon was reviewed before design work, by reading the specification
 plan and working concrete cases through it by hand. A second review of the plan added four
 cases (R2-1 to R2-4). The table keeps each finding with its failing case, its severity,
 the fix or the reason for none, and the test or run that covers it. Testbench names are
-those of ``signoff/capmon.toml``, and rows are named as there.
+those of ``signoff/capmon.toml``, and rows are named as there. Figures are from the
+schematic. "CI run" means the sign-off run of ``.ci/run`` on commit 3612195.
 
 .. list-table::
    :header-rows: 1
@@ -22,7 +23,8 @@ those of ``signoff/capmon.toml``, and rows are named as there.
        ramp then misses the 4 us start-up row.
      - serious
      - The ring's starve gates are fed by mirror legs with their own two-pole filters
-       outside the loop (about 0.2 us at tt). The loop keeps only small capacitors.
+       outside the loop, estimated at about 0.2 us from the operating point at tt and not yet
+       simulated as a step. The loop keeps only small capacitors.
      - ``startup`` at every corner, both ramps and both clock starts. ``ring`` prints
        ``ring_ripple`` at every corner (row ``ring_ripple``).
    * - DR-2
@@ -45,8 +47,9 @@ those of ``signoff/capmon.toml``, and rows are named as there.
      - With K = 4 at 0.2 uA the pair sits in moderate inversion, and alpha comes out near
        1.1 at tt and under 1 at ff_hot.
      - serious
-     - MP1 runs at gm/ID of 8 with 0.24 V overdrive, MP2's body is on VDD, the switches
-       are near minimum.
+     - MP1 runs at gm/ID of about 7.5 with 0.27 V overdrive at 0.34 uA (scratch core run
+       at tt), MP2's body is on VDD, the switches are near minimum. dlnI/dlnC reads 1.29
+       at tt (core, CI run).
      - ``core`` prints ``dlni_dlnc`` at +1% and -1% at every corner. Rows ``alpha`` and
        ``function`` at every corner.
    * - DR-5
@@ -105,7 +108,7 @@ those of ``signoff/capmon.toml``, and rows are named as there.
        12.5 MHz.
      - Not built yet, on the pending list as ``linearity_subharmonic``. The case held
        without a trim: at ss_cold the ring sits 0.2% below 50/8 MHz and the plain
-       linearity sweep reads a 17.9% spread, so row ``linearity`` is open.
+       linearity sweep reads a 17.9% spread (CI run), so row ``linearity`` is open.
    * - R2-2
      - The alpha, offset and frequency rows for the extracted core sit in a configuration
        that simulates schematics, so the offset bench sees a perfect pair.
@@ -126,7 +129,8 @@ those of ``signoff/capmon.toml``, and rows are named as there.
        0.13% of offset.
      - moderate
      - The first window opens 2 us after the ramp (start-up) plus 4 us, ten times the
-       0.4 us closed-loop time constant read from the alpha run's step response. Two
+       0.4 us closed-loop time constant read from the alpha testbench's step response
+       (``signoff sim`` at tt). Two
        windows must agree within 2e-5.
      - Rows ``settle_function`` and ``settle_offset``. The offset testbench's current
        windows agree within 20 ppm. The ring's windows do not, because of a slow beat with

@@ -2,7 +2,7 @@
 .subckt capmon_bias VDD VSS S VBP VBN
 
 * K-ratio pair, K = 4
-xmp1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 8, Vov 0.24 V at 0.3 uA
+xmp1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 7.5, Vov 0.27 V at 0.34 uA
 xmp2a VBN VBP S VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 13 at a quarter of the current
 xmp2b VBN VBP S VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp2c VBN VBP S VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -4,7 +4,7 @@ capmon is a MIM capacitor-mismatch monitor for SKY130, a hard macro for an optic
 receiver chip. It turns the mismatch between two 50 fF `cap_mim_m3_1` capacitors into a
 shift of a ring-oscillator frequency, so that production test can track the matching of
 the receiver's capacitor DACs. A switched-capacitor beta-multiplier sets a bias current of
-about 0.34 uA from the selected capacitor, switched at 50 MHz, and a current-starved ring
+about 0.34 uA at tt (core testbench, CI run below) from the selected capacitor, switched at 50 MHz, and a current-starved ring
 oscillator runs at a frequency set by that current. With SEL low the bias runs on C1, with
 SEL high on C2, and the fractional frequency difference divided by the sensitivity alpha
 reads dC/C.
@@ -45,8 +45,8 @@ schematic until then, and the drawn core is on the pending list.
 ## Results
 
 Every figure below is from the schematic, simulated in ngspice with the kit's models by
-the CI sign-off run of commit c294f91 (`signoff run signoff/capmon.toml`, in a clean
-clone). `scripts/results_table.py` generated the table from that run's
+the CI sign-off run of commit 3612195 (`signoff run signoff/capmon.toml` from `.ci/run`,
+in a clean clone). `scripts/results_table.py` generated the table from that run's
 `build/signoff/capmon/spec/values.csv`. Each cell is the worst value at that corner (the
 range, for a row with two bounds), and each row names its testbench in
 `signoff/capmon.toml`. alpha, offset and frequency are set on the extracted core, which is
@@ -79,7 +79,7 @@ not drawn yet, so their figures here are the schematic's. offset_mismatch is the
 
 Five rows are missed and stand on `signoff/pending` with their reasons: linearity at
 ss_cold, where the ring is pulled toward 50/8 MHz, timestep, settle_function, ring_gain at
-ff_hot and ring_ripple. The whole CI run took 44 minutes on 8 cores (5.3 hours of CPU), and
+ff_hot and ring_ripple. That CI run took 40 minutes on 8 cores (4.9 hours of CPU), and
 the linearity testbench at ss_cold, one transient of 28 minutes, sets its length.
 
 ## Testbenches
@@ -89,7 +89,7 @@ with 100 ps and 200 ps edges, feeds VDD through 10 Ohm, and loads OUT with
 `sky130_fd_sc_hd__buf_16` on its own supply, driving 2 pF. Frequency is the slope of a
 least-squares line through the rising crossings of the pad output over 20 ring periods,
 after the supply ramp plus 2 us of start-up and 4 us of settling (ten times the 0.4 us
-closed-loop time constant seen at tt). dC/C is applied to one of C2's two units, either by
+closed-loop time constant that the alpha testbench's step response shows at tt). dC/C is applied to one of C2's two units, either by
 resizing it in the netlist with the kit's dw or by altering its capacitance to the value
 that the kit's model gives the resized unit.
 
@@ -113,7 +113,8 @@ frequency from the reference macro, so a bias that sticks low fails instead of r
 settled.
 
 The simulator settings are `reltol=1e-3 chgtol=3e-16` with a 0.2 ns maximum step. A
-whole-macro transient costs about 15 s of CPU for each simulated microsecond.
+whole-macro transient costs about 14 s of CPU for each simulated microsecond (function
+testbench, CI run).
 
 ## Use
 
