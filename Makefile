@@ -20,8 +20,16 @@ test:
 gmid:
 	$(PYTHON) scripts/gmid_sweep.py
 
+# drawn core under build/layout
+.PHONY: layout
+layout:
+	rm -f build/layout/capmon_core.gds
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/capmon_core.tcl </dev/null
+	test -s build/layout/capmon_core.gds
+
 # every configuration, whole
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || status=$$?; \
@@ -31,6 +39,13 @@ signoff:
 	exit $$status
 
 ci: test signoff
+
+# crossings of the ranges and start-up under mismatch, outside CI, on three cores
+.PHONY: crossings
+crossings:
+	$(SIGNOFF) validate crossings/capmon_crossings.toml
+	$(PYTHON) scripts/crossings_run.py --cores 3 --signoff $(SIGNOFF)
+	$(PYTHON) scripts/crossings_table.py
 
 clean:
 	rm -rf build

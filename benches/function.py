@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # capmon function testbench
 
+from concurrent.futures import ThreadPoolExecutor
 
 import harness
 from harness import measure
@@ -24,7 +25,8 @@ def run(env, name, cells, sel_offset):
     after = measure.window_frequencies(t, v, level, sel_time + timing.wait, WINDOW_PERIODS, fit=True)
     t_k, f_k = measure.period_frequency(t, v, level)
     overshoot = measure.overshoot_pct(t_k, f_k, sel_time, sel_time + timing.wait)
-    return before, after, overshoot
+    tau = measure.step_time_constant(t_k, f_k, sel_time, sel_time + timing.wait)
+    return before, after, overshoot, tau
 
 
 def main():
@@ -32,15 +34,19 @@ def main():
     cells = harness.netlist_with_c2(env, DCC, "c2_plus2")
     timing = harness.timing(env)
 
-    # select edge in PH1, then in PH2
-    before, after, overshoot = run(env, "function_ph1", cells, timing.ph1_offset)
-    _, after_ph2, _ = run(env, "function_ph2", cells, timing.ph2_offset)
+    # run the select edge in PH1 and in PH2, side by side
+    with ThreadPoolExecutor(2) as pool:
+        ph1 = pool.submit(run, env, "function_ph1", cells, timing.ph1_offset)
+        ph2 = pool.submit(run, env, "function_ph2", cells, timing.ph2_offset)
+    before, after, overshoot, tau = ph1.result()
+    _, after_ph2, _, _ = ph2.result()
 
     f1, f2 = before[-1], after[-1]
     harness.emit("f1_mhz", f1 / 1e6)
     harness.emit("f2_mhz", f2 / 1e6)
     harness.emit("alpha_select", measure.select_alpha(f1, f2, DCC))
     harness.emit("overshoot_pct", overshoot)
+    harness.emit("loop_tau_us", tau * 1e6)
     harness.emit("settle_ppm", 1e6 * max(abs(before[-1] / before[-2] - 1), abs(after[-1] / after[-2] - 1)))
     harness.emit("sel_phase_ppm", 1e6 * abs(after_ph2[-1] / f2 - 1))
 

@@ -1,7 +1,7 @@
 # Whole-macro testbench harness
 
+import math
 import os
-import resource
 import subprocess
 import sys
 import time
@@ -13,21 +13,26 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from capmon import measure  # noqa: E402
-from capmon.netlist import resize_instance  # noqa: E402
+from capmon.netlist import c2_element, resize_instance  # noqa: E402
 from capmon.wave import read_wrdata  # noqa: E402
 
 # MIM dw of the kit's model at each capacitance corner, in um
 MIM_DW = {"nom": 0.15, "typ": 0.15, "high": 0.245, "low": 0.055}
 
-# the resized unit of C2, one of its two units
-C2_UNIT = "xc2a"
+# C2's units, found by their top-plate net T2, and the core's instance in each testbench
 C2_UNITS = 2
-C2_ELEMENT = "@c.xdut.xcore.xpair.xc2a.c1[capacitance]"
+MACRO_CORE = "xdut.xcore"
+BENCH_CORE = "xcore"
 
 # The default chgtol of 10 fC exceeds the 6 fC that C moves each cycle, and the ring then
-# read 12% fast at reltol 1e-3. At 3e-16 it agrees with 1e-16 to 1e-5.
-OPTIONS = "reltol=1e-3 chgtol=3e-16 klu"
+# read 12% fast. reltol 3e-4 cuts the per-period scatter of the ring from 220 to 50 ppm rms
+# at 1.7 times the CPU of 1e-3; tighter settings moved the settled frequency by up to
+# 1500 ppm without converging, as the time-step study in the design notes shows.
+OPTIONS = "reltol=3e-4 chgtol=3e-16 klu"
 MAXSTEP = "0.2n"
+# Without the ring there is no slow edge to time, and a 1 ns step moved the core's current
+# by under 5 ppm at reltol 3e-4, at 0.84 times the CPU of 0.2 ns.
+CORE_MAXSTEP = "1n"
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
@@ -64,11 +69,16 @@ set wr_singlescale
 set wr_vecnames
 option {options}
 save v(pad) i(vsup) {save}
+{before}
 {run}
 wrdata {wave} v(pad) i(vsup) {save}
 .endc
 .end
 """
+
+
+# ngspice CPU seconds of each run of this process, by run name
+CPU_SECONDS = {}
 
 
 class BenchError(RuntimeError):
@@ -102,7 +112,9 @@ def netlist_with_c2(env, dcc, tag):
     """Copy of the netlist under test with C2 changed by dcc, through one resized unit."""
     text = Path(env["netlist"]).read_text()
     if dcc != 0:
-        text = resize_instance(text, C2_UNIT, dcc, units=C2_UNITS, dw=mim_dw(env))
+        unit, _ = c2_element(text, MACRO_CORE, units=C2_UNITS)
+        text = resize_instance(text, unit.name, dcc, units=C2_UNITS, dw=mim_dw(env),
+                               subckt=unit.subckt)
     path = env["dir"] / f"cells_{tag}.spice"
     path.write_text(text)
     return path
@@ -124,20 +136,30 @@ def run_ngspice(folder, name):
     # set the kit's ngspice behaviour, as signoff does for its own decks
     (folder / ".spiceinit").write_text(SPICEINIT)
     log = folder / f"{name}.log"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     started = time.time()
+
+    # take this child's own CPU time, since study runs share the process
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace")
-    if result.returncode != 0 or "rror" in text or "aborted" in text:
+    if process.returncode != 0 or "rror" in text or "aborted" in text:
         tail = "\n".join(text.splitlines()[-15:])
-        raise BenchError(f"ngspice failed on {folder / name}.sp (exit {result.returncode}):\n{tail}")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        raise BenchError(f"ngspice failed on {folder / name}.sp (exit {process.returncode}):\n{tail}")
+    cpu = usage.ru_utime
+    CPU_SECONDS[name] = cpu
     print(f"{name}: ngspice took {cpu:.1f} s CPU, {time.time() - started:.1f} s wall", flush=True)
+    return cpu
 
 
-def run_lines(tstop, maxstep, alters):
+def c2_alter_target(netlist, core):
+    """ngspice path of the capacitance of C2's resized unit, with the core at instance path core."""
+    return c2_element(Path(netlist).read_text(), core, units=C2_UNITS)[1]
+
+
+def run_lines(tstop, maxstep, alters, element=""):
     """Control lines of one transient that changes C2 at the given times.
 
     Each alter (time, factor) scales the capacitance of C2's resized unit to factor times
@@ -146,19 +168,22 @@ def run_lines(tstop, maxstep, alters):
     """
     lines = []
     if alters:
-        lines.append(f"let c2_unit = {C2_ELEMENT}")
+        lines.append(f"let c2_unit = {element}")
     for index, (when, factor) in enumerate(alters):
         lines.append(f"stop when time > {when:.6e}")
         lines.append(f"tran 0.1n {tstop:.6e} 0 {maxstep}" if index == 0 else "resume")
-        lines.append(f"alter {C2_ELEMENT} = c2_unit * {factor:.10f}")
+        lines.append(f"alter {element} = c2_unit * {factor:.10f}")
         lines.append("delete all")
     lines.append("resume" if alters else f"tran 0.1n {tstop:.6e} 0 {maxstep}")
     return "\n".join(lines)
 
 
 def simulate(env, name, netlist, tstop, ramp_us=1.0, clk_start_us=0.0, sel_edges=(),
-             extra="", save="", maxstep=MAXSTEP, options=OPTIONS, alters=()):
-    """Write and run one whole-macro transient, return its waveforms."""
+             extra="", save="", maxstep=MAXSTEP, options=OPTIONS, alters=(), before=""):
+    """Write and run one whole-macro transient, return its waveforms.
+
+    before holds control lines that run ahead of the transient, such as alters of a bench copy.
+    """
     folder = env["dir"]
     wave = folder / f"{name}.dat"
     deck = folder / f"{name}.sp"
@@ -167,7 +192,9 @@ def simulate(env, name, netlist, tstop, ramp_us=1.0, clk_start_us=0.0, sel_edges
         name=name, header=env["header"], netlist=netlist, top=ROOT / "netlist" / "capmon.spice",
         extra=extra, ramp=f"{max(ramp_us, 1e-3) * 1e-6:.6e}", vdd=vdd, rsup=SUPPLY_RESISTANCE,
         clk_start=f"{clk_start_us * 1e-6:.6e}", sel_pwl=sel_pwl(vdd, sel_edges),
-        options=options, save=save, run=run_lines(tstop + TAIL, maxstep, alters), wave=wave.name))
+        options=options, save=save, before=before,
+        run=run_lines(tstop + TAIL, maxstep, alters, c2_alter_target(netlist, MACRO_CORE) if alters else ""),
+        wave=wave.name))
     run_ngspice(folder, name)
     return read_wrdata(wave, breakpoints=True)
 
@@ -222,7 +249,8 @@ def simulate_core(env, name, netlist, tstop, sel_edges=(), alters=(), extra="", 
     folder = env["dir"]
     wave = folder / f"{name}.dat"
     vdd = env["vdd"]
-    run = run_lines(tstop, MAXSTEP, alters).replace("@c.xdut.", "@c.")
+    element = c2_alter_target(netlist, BENCH_CORE) if alters else ""
+    run = run_lines(tstop, CORE_MAXSTEP, alters, element)
     (folder / f"{name}.sp").write_text(CORE_DECK.format(
         name=name, header=env["header"], netlist=netlist, extra=extra, ramp="1e-6", vdd=vdd,
         rsup=SUPPLY_RESISTANCE, sel_pwl=sel_pwl(vdd, sel_edges), options=OPTIONS, save=save,
@@ -273,25 +301,39 @@ def bias_windows(t, bias, ends, span, cycles):
 
 
 class Timing:
-    """Run schedule at one corner, from the slowest ring frequency expected there."""
+    """Run schedule at one corner, from the ring frequency and loop settling measured there."""
 
     # lowest ring frequency expected at each corner, with margin, in Hz
     F_LOW = {"tt": 7.5e6, "ss_cold": 6e6, "ff_hot": 7.5e6}
-    # settling after a disturbance: ten times the 0.4 us closed-loop time constant seen at tt
-    WAIT = 4e-6
-    # start-up allowance after the supply ramp, ahead of the settling wait
-    STARTUP = 2e-6
+    # Step response of f after SEL: 0.3 us of dead time, then 88% of the step by 1.0 us,
+    # and from there an exponential tail of 0.26 us.
+    TAIL_START = 1.0e-6
+    TAIL_LEFT = 0.12
+    TAIL_TAU = {"tt": 0.26e-6, "ss_cold": 0.26e-6, "ff_hot": 0.26e-6}
+    # settle until the step's remainder is this share of f
+    RESIDUAL = 5e-6
+    # start-up to within 10% of the final frequency, at most 2.9 us at every corner
+    STARTUP = 3e-6
+    # the core alone, without the ring's filters, is within 2 ppm of its current by then
+    CORE_SETTLED = 5.5e-6
     # PH1 is high in the first half of the CLK period, PH2 in the second
     PH1_OFFSET = 5e-9
     PH2_OFFSET = 15e-9
 
     def __init__(self, env, ramp_us=1.0, clk_start_us=0.0):
-        self.f_low = self.F_LOW.get(env["corner"], min(self.F_LOW.values()))
-        self.wait = self.WAIT
+        corner = env["corner"]
+        self.f_low = self.F_LOW.get(corner, min(self.F_LOW.values()))
+        self.tail_tau = self.TAIL_TAU.get(corner, max(self.TAIL_TAU.values()))
+        self.wait = self.settle(0.02)
         self.start = max(ramp_us, clk_start_us) * 1e-6
-        self.first_window = self.start + self.STARTUP + self.WAIT
+        self.first_window = self.start + self.STARTUP + self.settle(0.1)
+        self.core_first_window = self.start + self.CORE_SETTLED
         self.ph1_offset = clk_start_us * 1e-6 + self.PH1_OFFSET
         self.ph2_offset = clk_start_us * 1e-6 + self.PH2_OFFSET
+
+    def settle(self, step):
+        """Wait after a change of f by the share step, until its remainder is RESIDUAL."""
+        return self.TAIL_START + self.tail_tau * math.log(max(self.TAIL_LEFT * step / self.RESIDUAL, 1.0))
 
     def windows(self, periods, count=2):
         """Time that count windows of periods take at the lowest expected frequency, with margin."""
@@ -309,7 +351,7 @@ def timing(env, ramp_us=1.0, clk_start_us=0.0):
 
 
 def sweep(env, name, cells, fractions, periods=20, step_wait=None, extra="", count=2,
-          maxstep=MAXSTEP):
+          maxstep=MAXSTEP, before=""):
     """Ring frequency with C2 selected at each dC/C in fractions, in one transient.
 
     The first point settles from the supply ramp, each later one after C2's unit is
@@ -332,7 +374,7 @@ def sweep(env, name, cells, fractions, periods=20, step_wait=None, extra="", cou
     if fractions[0] != 0:
         alters.insert(0, (plan.start, first))
     wave = simulate(env, name, cells, tstop, sel_edges=[(sel_time, 1)], alters=alters, extra=extra,
-                    maxstep=maxstep)
+                    maxstep=maxstep, before=before)
 
     results = []
     level = threshold(env)

@@ -7,7 +7,7 @@ import harness
 from harness import measure
 
 DCC = 0.01
-WINDOW_CYCLES = 50
+WINDOW_CYCLES = 25
 
 # capacitor mismatch off, transistors keep theirs
 NO_CAP_MISMATCH = ".param sw_mm_cmim=0"
@@ -20,10 +20,10 @@ def main():
     span = 2 * WINDOW_CYCLES * harness.CLOCK_PERIOD
 
     # select C1, then C2, then raise C2 by 1% to refer the difference
-    ends = [plan.first_window + span]
+    ends = [plan.core_first_window + span]
     sel_time = (int(ends[0] / harness.CLOCK_PERIOD) + 1) * harness.CLOCK_PERIOD + plan.ph1_offset
     ends.append(sel_time + plan.wait + span)
-    ends.append(ends[-1] + plan.wait + span)
+    ends.append(ends[-1] + plan.settle(DCC * 1.3) + span)
     wave = harness.simulate_core(env, "offset", cells, ends[-1] + 0.1e-6, [(sel_time, 1)],
                                  [(ends[1], 1 + harness.C2_UNITS * DCC)], extra=NO_CAP_MISMATCH)
     t = wave["time"]

@@ -81,6 +81,28 @@ let ring_gain = ln(f_high/$f_low)/ln(1.02/0.98)
 echo "ring_gain = $&ring_gain"
 rusage cputime
 
+* rerun at 1 percent less and more supply, bias held
+echo "ring_block: supply runs"
+alter @ibn[dc] = $ib0
+alter @ibp[dc] = $ib0
+let v0 = @vsupply[dc]
+set v0 = "$&v0"
+alter @vsupply[dc] = $v0*0.99
+tran $tstep $tstop
+meas tran tfirst when v(out)=$half rise=1 td=$tsettle
+meas tran tlast when v(out)=$half rise=21 td=$tsettle
+let f_low = 20/(tlast - tfirst)
+set f_low = "$&f_low"
+alter @vsupply[dc] = $v0*1.01
+tran $tstep $tstop
+meas tran tfirst when v(out)=$half rise=1 td=$tsettle
+meas tran tlast when v(out)=$half rise=21 td=$tsettle
+let f_high = 20/(tlast - tfirst)
+let ring_vdd_sens = ln(f_high/$f_low)/ln(1.01/0.99)
+echo "ring_vdd_sens = $&ring_vdd_sens"
+alter @vsupply[dc] = $v0
+rusage cputime
+
 * rerun with a 3 percent square wave at 50 MHz on both bias lines
 echo "ring_block: ripple run"
 alter @ibn[dc] = $ib0

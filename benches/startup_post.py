@@ -12,8 +12,8 @@ from capmon import measure  # noqa: E402
 from capmon.wave import read_wrdata  # noqa: E402
 
 WINDOW_PERIODS = 20
-# the reference macro starts from above its operating point, settled by then
-REFERENCE_START = 4e-6
+# the final run's last two windows must agree this closely
+SETTLED = 0.01
 
 
 def printed(log, name):
@@ -33,13 +33,20 @@ def main():
     wave = read_wrdata(folder / "startup.dat", breakpoints=True)
     t = wave["time"]
 
-    # final frequency from the reference macro, over its last 20 periods
-    rising = measure.crossings(t, wave["v(rpad)"], vdd / 2)
-    if rising.size < WINDOW_PERIODS + 1 or rising[-WINDOW_PERIODS - 1] < REFERENCE_START:
-        raise ValueError("reference macro gives too few periods after it settles")
-    f_final = WINDOW_PERIODS / (rising[-1] - rising[-WINDOW_PERIODS - 1])
+    # Take the final frequency from the same sample's run from above, over its last 20 periods
+    final = read_wrdata(folder / "final.dat", breakpoints=True)
+    rising = measure.crossings(final["time"], final["v(pad)"], vdd / 2)
+    if rising.size < 2 * WINDOW_PERIODS + 1:
+        raise ValueError(f"final run has only {rising.size} rising edges, too few for two windows")
+    last = rising[-WINDOW_PERIODS - 1:]
+    before = rising[-2 * WINDOW_PERIODS - 1:-WINDOW_PERIODS]
+    f_final = WINDOW_PERIODS / (last[-1] - last[0])
+    f_before = WINDOW_PERIODS / (before[-1] - before[0])
+    if abs(f_before / f_final - 1) > SETTLED:
+        raise ValueError(f"the final run's last two windows differ by "
+                         f"{100 * (f_before / f_final - 1):.3g}%, so it ends before the ring settles")
 
-    # time until the macro under test stays within 10%
+    # Find when the macro stays within 10%
     t_ref = max(ramp_us, clk_start_us) * 1e-6
     t_k, f_k = measure.period_frequency(t, wave["v(pad)"], vdd / 2)
     try:

@@ -246,6 +246,51 @@ def overshoot_pct(t_k, f_k, t_step, settle_start, before_periods=20, min_after_p
     return 100.0 * max(excursion, 0.0) / abs(step)
 
 
+def step_time_constant(t_k, f_k, t_step, settle_start, before_periods=20, smooth=3):
+    """Time from t_step until the per-period frequency has made 1 - 1/e of its step.
+
+    The plateaus are taken as in overshoot_pct. The response is a centred moving mean of
+    smooth periods, so that single-period jitter cannot cross the level early, and the
+    crossing is interpolated linearly between period end times.
+    """
+    t_k, f_k = _series(t_k, f_k)
+    if smooth < 1 or before_periods < 1:
+        raise ValueError("smooth and before_periods must be at least 1")
+    if not settle_start > t_step:
+        raise ValueError(
+            f"settle_start ({settle_start:.6g} s) must come after t_step ({t_step:.6g} s)")
+
+    # Average both plateaus
+    before = f_k[t_k <= t_step]
+    if before.size < before_periods:
+        raise WaveformError(
+            f"only {before.size} periods end before the step at {t_step:.6g} s, "
+            f"{before_periods} needed")
+    after = f_k[t_k >= settle_start]
+    if after.size < smooth:
+        raise WaveformError(f"only {after.size} periods end after {settle_start:.6g} s")
+    f_before = before[-before_periods:].mean()
+    step = after.mean() - f_before
+    if abs(step) <= 1e-9 * abs(f_before):
+        raise ValueError(f"step has zero size ({f_before:.9g} Hz before and after)")
+
+    # Find the first smoothed period past the level
+    later = t_k > t_step
+    response = (f_k[later] - f_before) / step
+    kernel = np.ones(smooth) / smooth
+    smoothed = np.convolve(response, kernel, mode="valid")
+    times = np.convolve(t_k[later], kernel, mode="valid")
+    level = 1.0 - math.exp(-1.0)
+    above = np.flatnonzero(smoothed >= level)
+    if not above.size:
+        raise WaveformError(f"the response never reaches {level:.3f} of the step")
+    k = above[0]
+    if k == 0:
+        return max(0.0, float(times[0] - t_step))
+    share = (level - smoothed[k - 1]) / (smoothed[k] - smoothed[k - 1])
+    return float(times[k - 1] + share * (times[k] - times[k - 1]) - t_step)
+
+
 def t90(t_k, f_k, t_ref, f_final, tolerance=0.10):
     """Time from t_ref until the per-period frequency stays within tolerance of f_final.
 

@@ -194,3 +194,130 @@ row in the present cut.
 ``ring_ripple`` (1e-4 budget): 1.2e-3 at ss_cold in the first cut with the ring's own
 harmonic inside the measurement, 2.6e-4 at ss_cold and 1.9e-4 at ff_hot after the load
 change (ring, signoff sim). Only one design attempt was made on this row.
+
+Simulator settings do not converge on the ring frequency
+--------------------------------------------------------
+
+A time-step study (``CAPMON_TIMESTEP_STUDY=1 CAPMON_JOBS=3 signoff sim signoff/capmon.toml
+timestep --corner tt,ss_cold``, the first cut's circuit) ran one settled whole-macro record
+with C2 selected for each setting, changing one knob at a time from the first cut's
+reltol 1e-3, chgtol 3e-16 and 0.2 ns maximum step, and compared it with a tight reference
+(reltol 1e-4, chgtol 1e-16, 0.05 ns). Three more settings ran as copies of the same deck
+(reltol 1e-4 with chgtol 1e-16 at 0.2 ns at both corners, reltol 3e-5 at 0.05 ns at tt).
+Each record holds five 20-period windows at tt and four at ss_cold after 7 us. CPU time
+is per simulated microsecond, measured while seven to eleven runs shared the 8 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - CPU s/us tt
+     - Period scatter tt, ppm rms
+     - 20-period wander tt, ppm
+     - Mean against reference tt, ppm
+     - Period scatter ss_cold, ppm rms
+     - Mean against reference ss_cold, ppm
+   * - first cut
+     - 15.2
+     - 223
+     - 86
+     - +80
+     - 184
+     - -506
+   * - chgtol 1e-16
+     - 16.7
+     - 217
+     - 60
+     - +41
+     - 271
+     - -482
+   * - reltol 3e-4
+     - 25.7
+     - 50
+     - 89
+     - -24
+     - 140
+     - -329
+   * - reltol 1e-4
+     - 37.5
+     - 48
+     - 95
+     - -44
+     - 111
+     - -607
+   * - reltol 1e-4, chgtol 1e-16
+     - 52.2
+     - 48
+     - 98
+     - -46
+     - 109
+     - -638
+   * - step 0.1 ns
+     - 21.1
+     - 64
+     - 129
+     - -49
+     - 148
+     - -579
+   * - step 0.05 ns
+     - 29.6
+     - 1100
+     - 591
+     - +3031
+     - 409
+     - +367
+   * - method gear
+     - 23.9
+     - 86
+     - 71
+     - +154
+     - 267
+     - +2902
+   * - trtol 1
+     - 32.7
+     - 73
+     - 71
+     - +522
+     - 552
+     - +2972
+   * - reference
+     - 63.2
+     - 61
+     - 66
+     - 0
+     - 198
+     - 0
+   * - reference at 0.025 ns
+     - 80.9
+     - 267
+     - 248
+     - +1477
+     - not run
+     - not run
+   * - reltol 3e-5 at 0.05 ns
+     - 80.1
+     - 46
+     - 91
+     - -144
+     - not run
+     - not run
+
+The mean is the least-squares frequency over every crossing of the settled record. With
+reltol 1e-3, any finer step control (a smaller maximum step, gear, trtol 1) moves the
+frequency by 500 to 3000 ppm, so the error comes from each step's tolerance and grows with
+the number of steps. At tt the settings with reltol of 3e-4 or tighter lie within
+-144 to +0 ppm of each other, except the 0.025 ns reference at +1477 ppm, and none agrees
+with the next tighter one within 20 ppm. Every record, the references too, wanders by 60 to
+130 ppm between 20-period windows at tt and by 250 to 920 ppm at ss_cold, where the ring ran
+0.13 to 0.2% under 50/8 MHz, so a 20-period mean cannot be compared to 20 ppm while the
+clock pulls the ring.
+
+The testbenches use reltol 3e-4 with chgtol 3e-16 and a 0.2 ns step. It is the cheapest
+setting that brings the per-period scatter from 223 to 50 ppm rms at tt, which sets the
+noise of each 0.25% step of the linearity and subharmonic sweeps, and it lies closest to
+the reference there (-24 ppm). It costs 1.7 times the first cut's CPU. The core-level
+testbenches, which time no ring edge, use a 1 ns step at the same reltol. In copies of the
+core testbench at tt, reltol 1e-3 left successive 50-cycle means of the bias current 41 to
+74 ppm apart, and reltol 3e-4 within 4 ppm at 0.2 ns and at 1 ns, at 184 s of CPU against
+218 s and 135 s for the first cut's setting. The ``timestep`` row stays open, as
+recorded below.

@@ -24,6 +24,4 @@ xmss SU VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2
 xmsp SU VBN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, long so that the sense copy wins once the bias runs
 xmsi VBP SU VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injector, off once SU falls
 
-* wire loads (estimate)
-cw_su SU VSS 0.5f
 .ends capmon_bias

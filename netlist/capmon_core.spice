@@ -6,6 +6,4 @@
 xbias VDD VSS S VBP VBN capmon_bias
 xpair VDD VSS S PH1 PH1B PH2 PH2B SEL capmon_pair
 
-* wire loads (estimate)
-cw_s S VSS 2f
 .ends capmon_core

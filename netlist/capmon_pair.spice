@@ -24,26 +24,25 @@ xc2a T2 VSS sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 xc2b T2 VSS sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 
 * select gates
+* The PMOS halves are wider than minimum. At minimum size each had 15 kOhm at ss_cold and
+* left the plate 1% short of its final voltage at the end of each phase, so the threshold
+* mismatch between the two gates read as offset. L is 0.18 so that the gate that is off
+* leaks 0.1 nA at ff_hot, against 0.5 nA at minimum size.
 xmt1n T1 SELB_I X VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NMOS half idle, X stays near VDD
-xmt1p T1 SEL_I X VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, Ron about 9 kOhm
+xmt1p T1 SEL_I X VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, 4.7 kOhm at tt and 6.3 kOhm at ss_cold
 xmt2n T2 SEL_I X VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NMOS half idle, X stays near VDD
-xmt2p T2 SELB_I X VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, Ron about 9 kOhm
+xmt2p T2 SELB_I X VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, 4.7 kOhm at tt and 6.3 kOhm at ss_cold
 
 * park the idle plate at VDD
 * A plate left floating behind its open gate leaks towards X for tens of microseconds at
 * ff_hot, and that leakage is charge C does not set. Held at VDD it matches X in PH1.
-xmk1 T1 SELB_I VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, minimum
-xmk2 T2 SEL_I VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, minimum
+* The park device of the selected plate is off and leaks into it in PH2. At minimum length
+* that leakage was 0.5 nA at ff_hot, and its mismatch between the sides read as offset.
+xmk1 T1 SELB_I VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, long for low leakage
+xmk2 T2 SEL_I VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, long for low leakage
 
 * phase switches
-xmp1 X PH1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, 9 kOhm, about 1 ns with the select gate into 50 fF
-xmp2 X PH2B S VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, 9 kOhm, about 1 ns with the select gate into 50 fF
+xmp1 X PH1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, 9 kOhm at tt and 12 kOhm at ss_cold
+xmp2 X PH2B S VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, 10 kOhm at tt and 15 kOhm at ss_cold
 
-* wire loads (estimate)
-cw_x X VSS 2f
-cw_t1 T1 VSS 1f
-cw_t2 T2 VSS 1f
-cw_ld LD VSS 0.5f
-cw_sel SEL_I VSS 1f
-cw_selb SELB_I VSS 1f
 .ends capmon_pair

@@ -285,6 +285,32 @@ def test_overshoot_of_zero_step_raises():
         measure.overshoot_pct(t_k, np.full(t_k.size, 10e6), 5e-6, 4e-6)
 
 
+@pytest.mark.parametrize("first, second", [(10e6, 10.2e6), (10.2e6, 10e6)])
+@pytest.mark.parametrize("tau", [0.3e-6, 0.8e-6])
+def test_time_constant_of_an_exponential_step(first, second, tau):
+    t_k = np.arange(1, 201) * 0.1e-6
+    f_k = first + (second - first) * np.where(t_k > 5e-6, 1 - np.exp(-(t_k - 5e-6) / tau), 0.0)
+    found = measure.step_time_constant(t_k, f_k, 5e-6, 15e-6)
+    assert found == pytest.approx(tau, rel=0.05)
+
+
+def test_time_constant_ignores_one_early_spike():
+    t_k = np.arange(1, 201) * 0.1e-6
+    f_k = 10e6 + 0.2e6 * np.where(t_k > 5e-6, 1 - np.exp(-(t_k - 5e-6) / 0.5e-6), 0.0)
+    f_k[np.isclose(t_k, 5.1e-6)] = 10.2e6
+    assert measure.step_time_constant(t_k, f_k, 5e-6, 15e-6) == pytest.approx(0.5e-6, rel=0.05)
+
+
+def test_time_constant_needs_a_step_and_a_record():
+    t_k = np.arange(1, 201) * 0.1e-6
+    with pytest.raises(ValueError, match="zero size"):
+        measure.step_time_constant(t_k, np.full(t_k.size, 10e6), 5e-6, 15e-6)
+    with pytest.raises(WaveformError, match="20 needed"):
+        measure.step_time_constant(t_k, np.full(t_k.size, 10e6), 1e-6, 15e-6)
+    with pytest.raises(ValueError, match="after t_step"):
+        measure.step_time_constant(t_k, np.full(t_k.size, 10e6), 5e-6, 4e-6)
+
+
 # Start-up time
 
 F_FINAL = 10e6
