@@ -97,6 +97,7 @@ def environment():
         "dir": Path(os.environ["SIGNOFF_DIR"]),
         "vdd": float(os.environ["SIGNOFF_VDD"]),
         "corner": os.environ.get("SIGNOFF_CORNER", "?"),
+        "temp": float(os.environ.get("SIGNOFF_TEMP", "nan")),
         "cap": os.environ.get("SIGNOFF_CAP", "nom") or "nom",
     }
 
@@ -303,8 +304,11 @@ def bias_windows(t, bias, ends, span, cycles):
 class Timing:
     """Run schedule at one corner, from the ring frequency and loop settling measured there."""
 
-    # lowest ring frequency expected at each corner, with margin, in Hz
-    F_LOW = {"tt": 7.5e6, "ss_cold": 6e6, "ff_hot": 7.5e6}
+    # lowest ring frequency expected at each corner, 7% under its nominal, in Hz, with the
+    # corner's supply and temperature
+    # Any other supply or temperature, as at the crossings, gets F_OTHER.
+    F_LOW = {"tt": (10.6e6, 1.8, 27), "ss_cold": (7.25e6, 1.62, -40), "ff_hot": (14.1e6, 1.98, 85)}
+    F_OTHER = 5e6
     # Step response of f after SEL: 0.3 us of dead time, then 88% of the step by 1.0 us,
     # and from there an exponential tail of 0.26 us.
     TAIL_START = 1.0e-6
@@ -322,7 +326,9 @@ class Timing:
 
     def __init__(self, env, ramp_us=1.0, clk_start_us=0.0):
         corner = env["corner"]
-        self.f_low = self.F_LOW.get(corner, min(self.F_LOW.values()))
+        f_low, vdd, temp = self.F_LOW.get(corner, (self.F_OTHER, None, None))
+        same = vdd is not None and abs(env["vdd"] - vdd) < 1e-6 and abs(env.get("temp", temp) - temp) < 1e-6
+        self.f_low = f_low if same else self.F_OTHER
         self.tail_tau = self.TAIL_TAU.get(corner, max(self.TAIL_TAU.values()))
         self.wait = self.settle(0.02)
         self.start = max(ramp_us, clk_start_us) * 1e-6

@@ -27,12 +27,13 @@ xpad out 0 0 vdd_pad vdd_pad pad sky130_fd_sc_hd__buf_16
 cpad pad 0 2p
 
 * starve current probes
-* Each probe is one starve unit on an internal gate line with its drain held still,
-* so its current shows the ripple without the ring's own switching.
+* Each probe is one starve unit on an internal gate line with its drain held still, so its
+* current shows the ripple without the ring's own switching. The PMOS one sits on the
+* ring's filtered rail, as its starve devices do.
 xprobe_n probe_n xring.vn_ring 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vprobe_n probe_n 0 0.5
-xprobe_p probe_p xring.vp_ring vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-vprobe_p probe_p 0 1.3
+xprobe_p probe_p xring.vp_ring xring.vddr xring.vddr sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vprobe_p probe_p 0 1.25
 
 * kick the ring off its symmetric operating point
 .ic v(xring.a1)=0 v(xring.b1)={vdd}

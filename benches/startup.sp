@@ -1,15 +1,15 @@
 * capmon start-up testbench
 .include netlist/capmon.spice
-.param vdd=1.8 ramp_us=1 clk_start_us=0 vbn_start=0 supply_start=0
+.param vdd=1.8 ramp_us=1 clk_start_us=0
 .param run_us={max(ramp_us, clk_start_us) + 7}
 .csparam run_us={run_us}
 .csparam ramp_us={ramp_us}
 .csparam clk_start_us={clk_start_us}
 
 * macro under test: supply ramp and late clock
-vsup sup 0 pwl(0 {vdd*supply_start} {ramp_us*1u} {vdd})
+vsup sup 0 pwl(0 0 {ramp_us*1u} {vdd})
 rsup sup vdd 10
-vdrv drv 0 pwl(0 {vdd*supply_start} {ramp_us*1u} {vdd})
+vdrv drv 0 pwl(0 0 {ramp_us*1u} {vdd})
 vclk clk_src 0 pulse(0 {vdd} {clk_start_us*1u} 100p 100p 9.9n 20n)
 xbclk clk_src 0 0 drv drv clk sky130_fd_sc_hd__buf_2
 vsel sel_src 0 0
@@ -18,9 +18,6 @@ xdut vdd 0 clk sel out capmon
 vpad vpad 0 {vdd}
 xpad out 0 0 vpad vpad pad sky130_fd_sc_hd__buf_16
 cpad pad 0 2p
-
-* bias held high at time zero in the final run only
-.ic v(xdut.vbn)={vbn_start}
 
 .control
 set num_threads=1
@@ -35,15 +32,13 @@ wrdata startup.dat v(pad)
 echo "startup_ramp_us = $&ramp_us"
 echo "startup_clk_start_us = $&clk_start_us"
 
-* Rerun the same sample from above its operating point for the final frequency
-* A bias stuck low in the first run would otherwise read as its own final value.
-echo "startup: final run from above"
+* Rerun the same sample with a fast ramp and the clock from the start, for the final frequency
+* A bias stuck low after one start-up sequence would otherwise read as its own final value.
+echo "startup: final run"
 alterparam ramp_us=0.01
 alterparam clk_start_us=0
-alterparam vbn_start=0.9
-alterparam supply_start=1
 reset
-tran 0.1n 8u 0 0.5n
+tran 0.1n 12u 0 0.5n
 wrdata final.dat v(pad)
 .endc
 .end

@@ -33,7 +33,7 @@ def main():
     wave = read_wrdata(folder / "startup.dat", breakpoints=True)
     t = wave["time"]
 
-    # Take the final frequency from the same sample's run from above, over its last 20 periods
+    # Take the final frequency from the same sample's second run, over its last 20 periods
     final = read_wrdata(folder / "final.dat", breakpoints=True)
     rising = measure.crossings(final["time"], final["v(pad)"], vdd / 2)
     if rising.size < 2 * WINDOW_PERIODS + 1:

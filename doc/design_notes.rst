@@ -321,3 +321,151 @@ core testbench at tt, reltol 1e-3 left successive 50-cycle means of the bias cur
 74 ppm apart, and reltol 3e-4 within 4 ppm at 0.2 ns and at 1 ns, at 184 s of CPU against
 218 s and 135 s for the first cut's setting. The ``timestep`` row stays open, as
 recorded below.
+
+Drawn top-plate leads diluted alpha
+-----------------------------------
+
+The first drawn core ran each top-plate lead down a channel between the unit columns, with
+VSS shields on both sides, and joined the two units of each capacitor by a met4 bar below
+the array. Its extraction gave T1 and T2 14.6 fF each (11.2 fF of it to VSS), against the
+1 fF that the schematic had estimated and the 6 fF that the architecture allows on the
+switched node. The switched-capacitor resistor counts all of it, so on the extracted core
+the ring ran 37% faster than on the schematic (13.6, 9.1 and 18.3 MHz at tt, ss_cold and
+ff_hot) and alpha_select fell to 0.882 at ff_hot against 0.9 (function, ``signoff sim`` at
+each corner). Each unit carries about 2.0 fF of its own in the array even with no lead
+(an extraction of the array with the leads removed), so 4.1 fF per capacitor cannot be
+drawn away.
+
+The revised layout spreads the unit columns and runs one 0.3 um met4 lead per capacitor
+down the centre channel, with a VSS shield between the two leads. Each lead changes layer
+once where it passes under the other capacitor's strap, and the two crossings are mirror
+images, so T1 and T2 balance without a detour. The switch tracks were reordered so that
+no VDD or X line runs beside T. T1 and T2 now extract to 7.98 fF each (5.27 fF to VSS,
+0.97 fF to each other), the select lines' coupling to the two plates differs by 1.1 aF
+instead of 15 aF, and X carries 4.3 fF instead of 5.6 fF (``signoff run
+signoff/capmon_core.toml --only drc,lvs,pex``). On this extraction alpha_select reads
+1.10 at tt, 1.12 at ss_cold and 0.966 at ff_hot, and the ring runs at 11.6, 7.9 and
+15.4 MHz (function, ``signoff sim`` at each corner, before the ring's loads were widened
+from 4.3 to 4.33 um). T1 and T2 are still above the 6 fF budget. With shielded leads the
+units' own 4.1 fF leaves under 2 fF for the lead, which was not reached.
+
+Corner frequencies at subharmonic ratios
+----------------------------------------
+
+The ring's frequency at ss_cold, tt and ff_hot stands in the ratios 0.68 to 1 to 1.33,
+which are also the ratios of 50/6, 50/4 and 50/3 MHz. With the first drawn core all three
+corners sat 9% from a subharmonic. The revised layout lowered the current by about 15%, and
+its frequencies of 7.9, 11.6 and 15.4 MHz left ss_cold 4.9% under 50/6 MHz. Widening the
+ring's six load capacitors from 4.3 to 4.33 um moves the ring by about -1.5%, which puts
+every corner at least 6% from its nearest 50/N MHz.
+
+Start-up reference drew its own mismatch
+----------------------------------------
+
+The start-up testbench took the final frequency from a second macro in the same deck,
+started above its operating point. Under transistor mismatch that reference draws its own
+sample, and two macros differ by several percent in bias current, so about one good sample
+in four would have left the 10% band. The testbench now reruns the same sample in the same
+ngspice session (``alterparam`` and ``reset`` keep its mismatch) with a 10 ns ramp and the
+clock from time zero, and takes the final frequency from that run's last 20 periods of a
+12 us record. The run fails if its last two 20-period windows differ by more than 1%, so a
+bias that creeps instead of settling cannot pass as final.
+
+A rerun with the supply up and VBN held at 0.9 V at time zero, the reference macro's old
+start, was tried first. At ss_cold VBN fell to 0.60 V within 1 us of its release, below its
+operating point of 0.76 V, and the ring stopped until the start-up leg restarted it near
+5 us, so it did not settle from above and its 8 us record held too few edges (``signoff
+sim`` of a copy of the deck saving VBN and VBP). The deck now simulates one macro instead of
+two, at a 0.5 ns step, which a 10% band allows: at tt with a 10 us ramp and the clock at
+5 us, 0.2 ns and 0.5 ns gave final frequencies 0.13% apart. At ss_cold the four ramp and
+clock cases read t90 from 1.68 to 2.42 us, the worst with a 1 us ramp and the clock from
+time zero (startup, ``signoff sim`` at ss_cold).
+
+Ring pulled by the clock through VDD
+------------------------------------
+
+The subharmonic testbench retunes a copy of the ring onto the nearest 50/N MHz and sweeps
+dC/C from -1% to +1%. On the first drawn core at tt, retuned onto 50/4 MHz, the step alphas
+spread by 27.3% (subharmonic, ``signoff sim`` at tt), against 4.4% at 50/5 MHz on the
+schematic core earlier. A copy of the macro whose ring ran from an ideal 1.8 V source of its
+own, with everything else unchanged, spread by 1.8% (same testbench and corner), so the
+pull comes through the shared VDD, which the clock generator's edges bounce through the
+10 Ohm supply resistance.
+
+The ring now runs from a filtered rail inside ``capmon_ring``: 5 kOhm of high-resistance
+poly in series and 4.2 pF of MOS decap, a 25 ns corner. The VBP input leg stays on VDD,
+because the core references VBP to VDD, and so does the output inverter chain. With the
+filter the spread at 50/4 MHz is 18.9% (subharmonic, ``signoff sim`` at tt, the released
+netlists), still above 10%. The filter should leave a seventh of the 50 MHz ripple, so a
+part of the pull must still enter by another path. The VBP leg and the output chain on VDD
+are the next candidates, then a larger decap. alpha_select at tt rose from 1.10 to 1.14
+with the filter, and the ring now runs at 11.65 MHz there (function, ``signoff sim``).
+
+CPU ledger
+----------
+
+The table below estimates the CPU time of one CI run from single testbench runs at tt on
+the extracted core (``signoff sim`` of each testbench, with six to nine runs sharing the 8
+cores), scaled by the number of runs that the sign-off makes. Deck testbenches report no
+ngspice CPU time, so their wall time stands in. Runs marked "before" used the ring windows
+sized for 7.5 MHz, which are about 30% longer than the windows sized from each corner's own
+frequency that the testbenches use now, so those figures are upper bounds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Runs in CI
+     - CPU s a run
+     - CPU s in CI
+   * - ``offset`` (nominal and 30 samples, three corners; core and drawn-core configurations, fault)
+     - 95
+     - 94 to 100
+     - 9300
+   * - ``linearity`` (two halves side by side)
+     - 6
+     - 1010 (before)
+     - 6100
+   * - ``subharmonic`` (two free runs, then one sweep)
+     - 9
+     - 200 and 990
+     - 4200
+   * - ``function`` (SEL edge in PH1 and in PH2)
+     - 6
+     - 370 to 430 (before)
+     - 2400
+   * - ``startup`` (two ramps, two clock starts)
+     - 12
+     - 160 to 200 wall
+     - 2200
+   * - ``alpha``
+     - 3
+     - 580 (before)
+     - 1700
+   * - ``timestep`` (0.2 ns against 0.1 ns)
+     - 2
+     - about 400
+     - 800
+   * - ``core``, ``power``, ``clkgen``, ``ring``, ``coupling``, clock-generator fault
+     - 16
+     - 10 to 110
+     - 1000
+   * - Total
+     -
+     -
+     - 27700
+
+At 8 cores that is 58 minutes of full load, before the shorter windows, which take an
+estimated 2500 s off the ring testbenches. The CI run's own table of CPU time per
+testbench, printed after each configuration, is the measured figure. The path to the
+30-minute aim, without dropping a row, corner or sample, is:
+
+1. Offset samples from a core that starts at its operating point. The record now spends
+   5.5 of its 13.7 us on the core's start-up, and 93 such runs are a third of the total.
+2. One free run instead of two in the subharmonic testbench, with the load step made
+   inside the same transient, and its sweep split in two halves like linearity.
+3. The linearity and subharmonic sweeps waiting for a 20 ppm remainder after each 0.25%
+   step instead of 5 ppm, which a 10% spread of 2500 ppm steps allows. That saves about
+   0.4 us a step.
+4. Start-up runs ending 5 us after the later of the ramp and the clock start instead of
+   7 us, since the worst t90 is 2.4 us.

@@ -5,8 +5,10 @@ The plan of capmon was reviewed before design work, by reading the specification
 plan and working concrete cases through it by hand. A second review of the plan added four
 cases (R2-1 to R2-4). The table keeps each finding with its failing case, its severity,
 the fix or the reason for none, and the test or run that covers it. Testbench names are
-those of ``signoff/capmon.toml``, and rows are named as there. Figures are from the
-schematic. "CI run" means the sign-off run of ``.ci/run`` on commit 3612195.
+those of ``signoff/capmon.toml``, and rows are named as there. A third review, of the
+first cut's runs, added DR-12 to DR-20. Figures up to R2-4 are from the schematic, and
+later ones from the extracted core where they name it. "CI run" means the sign-off run of
+``.ci/run`` on commit 3612195.
 
 .. list-table::
    :header-rows: 1
@@ -106,23 +108,24 @@ schematic. "CI run" means the sign-off run of ``.ci/run`` on commit 3612195.
      - serious
      - Linearity runs with the ring trimmed, in a testbench copy only, to centre on 10 and
        12.5 MHz.
-     - Not built yet, on the pending list as ``linearity_subharmonic``. The case held
-       without a trim: at ss_cold the ring sits 0.2% below 50/8 MHz and the plain
-       linearity sweep reads a 17.9% spread (CI run), so row ``linearity`` is open.
+     - The ``subharmonic`` testbench retunes the ring onto the nearest 50/N MHz at every
+       corner (DR-14). Row ``linearity`` stays at every corner.
    * - R2-2
      - The alpha, offset and frequency rows for the extracted core sit in a configuration
        that simulates schematics, so the offset bench sees a perfect pair.
      - serious
-     - These rows run on the whole macro with the extracted core put in place of
-       ``capmon_core`` in ``signoff/capmon.toml`` (layout key and ``parasitics = "c"``).
-     - Not built yet. The rows stay on the pending list until the core is drawn.
+     - ``capmon_core`` has its layout key and ``parasitics = "c"`` in
+       ``signoff/capmon.toml``, so every whole-macro and core-level testbench there
+       simulates the extraction of the drawn core.
+     - Rows ``alpha``, ``offset`` and ``frequency`` in ``signoff/capmon.toml``, and the
+       equal-pair ``offset`` row of ``signoff/capmon_core.toml``.
    * - R2-3
      - A bias stuck near the start-up leg's switch-off point reads as settled, because the
        final frequency came from the same run.
      - serious
-     - The start-up testbench simulates a reference macro started above its operating
-       point. Its settled frequency is the final value, and a run that never reaches it
-       reports the whole record as its t90.
+     - The final frequency comes from a second run of the same sample in the same deck, with
+       a fast ramp and the clock from time zero, and that run's last two 20-period windows
+       must agree within 1% (DR-13 for the reason it is not a second macro).
      - ``startup`` at every corner, ramp and clock start.
    * - R2-4
      - A wait of seven loop time constants after the ramp leaves f1 0.18% low, which hides
@@ -135,3 +138,71 @@ schematic. "CI run" means the sign-off run of ``.ci/run`` on commit 3612195.
      - Rows ``settle_function`` and ``settle_offset``. The offset testbench's current
        windows agree within 20 ppm. The ring's windows do not, because of a slow beat with
        the clock (design notes), so ``settle_function`` is open.
+   * - DR-12
+     - CI cannot hold its time once the subharmonic sweeps, a second configuration, 60 more
+       mismatch runs and the extracted core are added, and a converged time step could
+       double the cost of each run.
+     - serious
+     - A time-step study chose reltol 3e-4 with a 0.2 ns step (design notes). Windows are
+       sized from each corner's own frequency, the start-up deck simulates one macro at a
+       0.5 ns step, and the offset testbench runs at core level. The CPU ledger in the
+       design notes lists every testbench.
+     - CPU ledger in the design notes. CI prints the CPU time of every testbench.
+   * - DR-13
+     - Start-up under mismatch against a reference macro fails good circuits, because the
+       reference draws its own mismatch.
+     - serious
+     - The final frequency comes from a second run of the same sample (``alterparam`` and
+       ``reset`` keep the draw). Holding VBN high at time zero did not make it settle from
+       above at ss_cold (design notes), so the second run starts with a fast ramp instead.
+     - ``make crossings`` runs 10 seeded samples at tt and at ss_cold. Figures in the
+       crossings record.
+   * - DR-14
+     - A sweep that sits between two subharmonics shows no pull, and a fix that moves the
+       ring moves where it meets one.
+     - serious
+     - The ``subharmonic`` testbench retunes a copy of the ring's loads onto the nearest
+       50/N MHz at every corner and sweeps dC/C from -1% to +1% in 0.25% steps.
+     - Row ``subharmonic`` at every corner. It is missed (18.9% at tt on 50/4 MHz), and the
+       pull enters through VDD (design notes), so it stays on the pending list.
+   * - DR-15
+     - The extracted core is flat, so lookups by schematic path fail on it.
+     - moderate
+     - C2's units, the alter target and the start-up injector are found by their nets in
+       the netlist that the testbench reads.
+     - ``tests/test_netlist.py`` on ``tests/cases/core_extracted_style.spice``. Every
+       testbench runs on the extracted core.
+   * - DR-16
+     - A per-line coupling limit of 5 aF judges the wrong quantity.
+     - moderate
+     - One referred figure: the sum over the phase and select lines of each line's coupling
+       difference to T1 and T2, weighted by its swing over the S-to-VDD swing, over C.
+     - Row ``coupling`` of ``signoff/capmon_core.toml``, at most 0.05%. The drawn core
+       reads 6e-5%.
+   * - DR-17
+     - A unit moved out of the common centroid cannot be caught, because the kit's MIM
+       model has no gradient.
+     - moderate
+     - The planted layout fault runs T2's lead on beside the gate that PH2B drives.
+     - Fault ``layout_lead_ph2b`` of ``signoff/capmon_core.toml``, caught by its ``offset``
+       row (1.58% at tt on the patched copy, ``signoff sim``).
+   * - DR-18
+     - Sequencer counts checked within one count fail a correct counter and miss faults.
+     - serious
+     - Part of the sequencer work, which is not built yet.
+     - Not built yet, on the pending list.
+   * - DR-19
+     - A function bench driven by the sequencer loses the sel_phase and settle figures.
+     - moderate
+     - The bench-driven function runs stay beside the sequencer-driven run.
+     - Not built yet. ``function`` runs in CI today.
+   * - DR-20
+     - offset_mismatch was drawn at tt only. At ss_cold 8 samples on the first cut gave a
+       3-sigma figure of 0.515%.
+     - serious
+     - The PMOS select gates are 1 um wide at 0.18 um length, so the plate reaches its
+       final voltage in each phase at ss_cold and their threshold mismatch no longer reads
+       as offset. The park devices are 0.5 um long, which cuts their leakage into the
+       selected plate at ff_hot.
+     - Row ``offset_mismatch`` with 30 samples at every corner. At ss_cold 8 samples on the
+       extracted core gave -0.058% to 0.124% (``signoff sim --samples 8``).

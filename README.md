@@ -28,9 +28,17 @@ SEL -------------------------------------->|   C2, select gates, phase switches 
                                            +--------------------------------------+
 ```
 
-Every block is still a schematic. The core is not drawn yet, so the rows that the
-specification sets on the extracted layout (alpha, offset, frequency) are judged on the
-schematic until then, and the drawn core is on the pending list.
+The core (`capmon_bias` and `capmon_pair`) is drawn by `layout/capmon_core.tcl`, a Magic
+batch script that uses the PDK's device generators, and `make layout` writes
+`build/layout/capmon_core.gds`. C1 and C2 are each two 3.39 um units in a C1 C2 / C2 C1
+cross-quad inside a ring of twelve dummy units. One shielded met4 lead per capacitor runs
+down the centre channel, and the two leads cross in mirror image, so T1 and T2 each
+extract to 7.98 fF. Every whole-macro testbench simulates the extracted core, with
+capacitance only. The clock generator and the ring are still schematics with estimated
+wire loads. The ring runs from a rail of its own behind 5 kOhm of poly and 4.2 pF of MOS
+decap, which reduces the pull of the clock through VDD.
+
+![capmon_core layout](doc/layout_core.png)
 
 ## Ports
 
@@ -99,28 +107,32 @@ that the kit's model gives the resized unit.
 | `alpha` | whole macro, C2 selected at 0, +1% and -1% in one transient | `alpha` (twice), `f_mhz` (three times) |
 | `linearity` | whole macro, C2 from -2% to +2% in 0.25% steps in one transient | `alpha_spread_pct` of the 16 step alphas ln(f_k+1/f_k)/ln(C_k+1/C_k) |
 | `offset` | clock generator and core with the ring's input legs as load, equal pair, SEL low then high, then C2 + 1% | `offset_pct`, `offset_signed_pct` |
-| `startup` | whole macro with a 1 or 10 us ramp and the clock starting at 0 or 5 us, beside a reference macro started above its operating point | `t90_us` |
+| `startup` | whole macro with a 1 or 10 us ramp and the clock starting at 0 or 5 us, then the same sample again with a fast ramp for the final frequency | `t90_us`, `f_final_mhz` |
 | `power` | whole macro, settled, 1.8 V and 27 C | `power_uw` |
 | `core` | clock generator and core | `dlni_dlnc`, `leg_ppm`, `bias_ua` |
 | `timestep` | whole macro, nominal point at 0.2 ns and 0.1 ns maximum step | `timestep_ppm` |
+| `subharmonic` | whole macro with the ring's loads altered in the testbench copy so that dC/C = 0 falls on the nearest 50/N MHz, C2 from -1% to +1% in 0.25% steps | `alpha_spread_pct`, `subharmonic_divisor` |
+| `coupling` (`signoff/capmon_core.toml`) | reads the extracted core | `coupling_pct`, each line's coupling difference in aF |
 | `clkgen`, `ring` | each block alone with a stand-in driver or bias | non-overlap, ring gain and 50 MHz ripple |
 
 The offset testbench reads the bias current through a copy of MN2 instead of the ring
 frequency. The ring scales C1's and C2's current by the same transfer, so the current
 difference referred through the core's own dlnI/dlnC equals (df/f)/alpha, and each of its
-31 runs costs a third of a whole-macro run. The start-up testbench takes its final
-frequency from the reference macro, so a bias that sticks low fails instead of reading as
-settled.
+93 runs costs a quarter of a whole-macro run. The start-up testbench takes its final
+frequency from a second run of the same mismatch sample with a fast ramp, so a bias that
+sticks low after one start-up sequence fails instead of reading as settled.
 
-The simulator settings are `reltol=1e-3 chgtol=3e-16` with a 0.2 ns maximum step. A
-whole-macro transient costs about 14 s of CPU for each simulated microsecond (function
-testbench, CI run).
+The simulator settings are `reltol=3e-4 chgtol=3e-16` with a 0.2 ns maximum step for the
+whole macro and 1 ns for the core-level testbenches, chosen by the time-step study in the
+design notes (section "Simulator settings do not converge on the ring frequency"), which
+also hold the CPU ledger. The start-up deck runs at
+`reltol=1e-3` and 0.5 ns, which a 10% band allows.
 
 ## Use
 
 You need the sign-off command `signoff`, which is installed on the project's machines and
-is not part of this repository, together with ngspice, Python 3 and the sky130A PDK under
-`PDK_ROOT`. Only the last line `SIGNOFF PASS` of `signoff run` counts as signed off. While
+is not part of this repository, together with ngspice, Magic, Python 3 and the sky130A PDK
+under `PDK_ROOT`. Only the last line `SIGNOFF PASS` of `signoff run` counts as signed off. While
 any row or part is on `signoff/pending`, the run ends `SIGNOFF OPEN`.
 
 On a fresh machine these two commands install what the project needs and run its tests and
@@ -141,9 +153,10 @@ tests of the measurement package alone, and `make gmid` writes the kit's gm/ID t
 | Path | Contents |
 |---|---|
 | `netlist/` | one hand-written subcircuit per block, and the top level `capmon` |
+| `layout/` | Magic script that draws `capmon_core` |
 | `benches/` | ngspice decks and the command testbenches with their harness |
 | `capmon/` | Python package that reads wrdata files and measures frequency, alpha, overshoot, start-up time and offset |
 | `scripts/` | gm/ID sweep of the kit's devices, testbench timing report |
-| `signoff/` | `capmon.toml`, its copy of the locked limits, and `pending` |
+| `signoff/` | `capmon.toml` for the macro, `capmon_core.toml` for the drawn core, their copies of the locked limits, and `pending` |
 | `tests/` | pytest suite, its generated inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design review table and design notes |
+| `doc/` | design review table, design notes, the crossings record and the layout picture |
