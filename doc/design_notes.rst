@@ -176,6 +176,10 @@ with the run that measured it.
    (function, signoff sim). The remaining wander follows the ring's phase against the
    clock, so the next step is to reduce the coupling of the clock into the ring, or to
    average over a whole beat cycle.
+4. Ring and output chain on the filtered rail ("Ring pulled by the clock through VDD"
+   below): 3.7, 6.7 and 9.1 ppm at tt, ss_cold and ff_hot (function, ``signoff sim`` at
+   each corner). The row is met, and sel_phase reads 1.7, 3.5 and 1.8 ppm in the same runs.
+   The wander was the clock's pull through VDD.
 
 ``linearity`` (spread of the step alphas at most 10%): 3.5% at tt before the idle plates
 were parked (linearity, signoff sim), 6.7% at tt and 17.9% at ss_cold after (linearity, CI
@@ -184,12 +188,15 @@ pull toward 50/8 MHz described above.
 
 ``timestep`` (nominal point within 20 ppm at half the maximum step): 170 ppm between
 0.2 ns and 0.15 ns in scratch runs at reltol 1e-3 and chgtol 1e-16, 90 ppm at reltol 1e-4,
-and 92 ppm with the testbench settings (timestep, signoff sim at tt). The same slow wander
-sets this figure.
+and 92 ppm with the testbench settings (timestep, signoff sim at tt), then set by the same
+slow wander. With the ring and its output chain on the filtered rail the wander is gone
+(17 ppm rms per period), but 0.1 ns gives 11.7063 MHz against 11.6584 MHz at 0.2 ns, 4421
+ppm apart (timestep, ``signoff sim`` at tt). The cause is not traced yet; a 0.05 ns run
+would tell which of the two is off. How far alpha and offset move at 0.1 ns was not run.
 
 ``ring_gain`` (0.9 budget): 0.855 at ff_hot in the first ring cut, 0.881 after the load
-capacitors were widened to 4.3 um (ring, signoff sim). Only one attempt was made on this
-row in the present cut.
+capacitors were widened to 4.3 um, 0.892 with 4.33 um loads and the filtered rail, 0.895
+with the output chain on the rail as well (ring, signoff sim at ff_hot).
 
 ``ring_ripple`` (1e-4 budget): 1.2e-3 at ss_cold in the first cut with the ring's own
 harmonic inside the measurement, 2.6e-4 at ss_cold and 1.9e-4 at ff_hot after the load
@@ -392,14 +399,29 @@ own, with everything else unchanged, spread by 1.8% (same testbench and corner),
 pull comes through the shared VDD, which the clock generator's edges bounce through the
 10 Ohm supply resistance.
 
-The ring now runs from a filtered rail inside ``capmon_ring``: 5 kOhm of high-resistance
-poly in series and 4.2 pF of MOS decap, a 25 ns corner. The VBP input leg stays on VDD,
-because the core references VBP to VDD, and so does the output inverter chain. With the
-filter the spread at 50/4 MHz is 18.9% (subharmonic, ``signoff sim`` at tt, the released
-netlists), still above 10%. The filter should leave a seventh of the 50 MHz ripple, so a
-part of the pull must still enter by another path. The VBP leg and the output chain on VDD
-are the next candidates, then a larger decap. alpha_select at tt rose from 1.10 to 1.14
-with the filter, and the ring now runs at 11.65 MHz there (function, ``signoff sim``).
+The ring then ran from a filtered rail inside ``capmon_ring``: 5 kOhm of high-resistance
+poly in series and 4.2 pF of MOS decap, a 21 ns time constant. The VBP input leg stayed on
+VDD, because the core references VBP to VDD, and so did the output inverter chain. The
+attempts and diagnostic copies that followed, each ``signoff sim`` of the subharmonic
+testbench at tt on the extracted core, retuned onto 50/4 MHz:
+
+1. Filtered rail with 4.2 pF: 18.9%. alpha_select at tt rose from 1.10 to 1.14 and the
+   ring ran at 11.65 MHz there (function, ``signoff sim``).
+2. Filtered rail with five times the decap, 21 pF, a 105 ns time constant: 21.5%, no
+   better. The ring's own rail was therefore no longer the path.
+3. Diagnostic copies, five points from -0.5% to +0.5% at the load scale of run 2, each with
+   one part moved onto an ideal 1.8 V source of its own: the VBP leg, 17.8%; the output
+   inverter chain, 2.2%. The pull entered through the output chain: VDD's bounce moves the
+   thresholds of the chain's first inverter, whose input is the starved buffer's output,
+   and the buffer's starve devices share their gate lines with the ring's.
+
+The fix puts the output chain on the filtered rail as well, so that only the VBP leg draws
+from VDD directly. OUT's high level is VDDR, 50 to 100 mV under VDD, which the pad buffer
+reads as a one, and the chain's 20 fF load adds under 1 uA to the rail. The decap stays at
+4.2 pF, since run 2 showed that more buys nothing. After the fix the step alphas spread by
+5.8% at tt (50/4 MHz), 6.2% at ss_cold (50/6 MHz) and 5.6% at ff_hot (50/3 MHz), and
+settle_function reads 3.7, 6.7 and 9.1 ppm (subharmonic and function, ``signoff sim`` at
+each corner). Both rows are met.
 
 CPU ledger
 ----------
@@ -469,3 +491,21 @@ testbench, printed after each configuration, is the measured figure. The path to
    0.4 us a step.
 4. Start-up runs ending 5 us after the later of the ramp and the clock start instead of
    7 us, since the worst t90 is 2.4 us.
+
+Measured in a clean-clone CI run of commit f48a05f (``.ci/run`` in an empty HOME, stopped
+after 75 minutes, while two subharmonic testbench copies ran beside it), the estimate above
+was too low:
+
+- the 91 offset runs of ``signoff/capmon.toml`` took 13,900 CPU s, 153 s a run instead of
+  94 to 100, because CPU seconds a run grow by about half when every core is busy;
+- the six linearity halves took 8,700 CPU s, 1,230 to 1,700 s each, and at ss_cold the two
+  halves ran 46 minutes side by side;
+- the three alpha runs and the function run at ss_cold hit their 20-minute time-outs.
+  signoff starts one run on each of the 8 cores, and function, linearity and the
+  subharmonic free runs each start two ngspice processes, so up to 16 processes shared the
+  cores and wall times reached twice the CPU times.
+
+Scaled the same way, the whole CI run needs about 46,000 CPU s, some 95 minutes on 8 cores,
+and the 60-minute bound is not met. The time-outs are now about twice the longest wall time
+seen. The four steps above take an estimated 11,000 CPU s off; the offset runs' start-up
+(step 1) is the largest single share, about 5,500 CPU s over the 91 offset runs. None of the four steps was built in this issue.

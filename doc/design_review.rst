@@ -135,9 +135,8 @@ later ones from the extracted core where they name it. "CI run" means the sign-o
        0.4 us closed-loop time constant read from the alpha testbench's step response
        (``signoff sim`` at tt). Two
        windows must agree within 2e-5.
-     - Rows ``settle_function`` and ``settle_offset``. The offset testbench's current
-       windows agree within 20 ppm. The ring's windows do not, because of a slow beat with
-       the clock (design notes), so ``settle_function`` is open.
+     - Rows ``settle_function`` and ``settle_offset``. Both are met since the ring and its
+       output chain run from the filtered rail (design notes).
    * - DR-12
      - CI cannot hold its time once the subharmonic sweeps, a second configuration, 60 more
        mismatch runs and the extracted core are added, and a converged time step could
@@ -163,8 +162,9 @@ later ones from the extracted core where they name it. "CI run" means the sign-o
      - serious
      - The ``subharmonic`` testbench retunes a copy of the ring's loads onto the nearest
        50/N MHz at every corner and sweeps dC/C from -1% to +1% in 0.25% steps.
-     - Row ``subharmonic`` at every corner. It is missed (18.9% at tt on 50/4 MHz), and the
-       pull enters through VDD (design notes), so it stays on the pending list.
+     - Row ``subharmonic`` at every corner: 5.8%, 6.2% and 5.6% at tt, ss_cold and ff_hot
+       (``signoff sim``) once the ring's output chain moved onto the filtered rail, after
+       18.9% and 21.5% with the chain on VDD (design notes).
    * - DR-15
      - The extracted core is flat, so lookups by schematic path fail on it.
      - moderate

@@ -2,8 +2,9 @@
 .subckt capmon_ring VDD VSS VBP VBN OUT
 
 * filtered rail for the ring
-* Edges of the clock generator bounce VDD, and through the ring's delay that pulled the
+* Edges of the clock generator bounce VDD, and through the output chain that pulled the
 * ring onto subharmonics of the clock. 5 kOhm and 4.2 pF leave a seventh of the 50 MHz ripple.
+* Only the VBP leg stays on VDD.
 xr_rail VDD VDDR VSS sky130_fd_pr__res_high_po_0p35 l=4.5 $ about 5 kOhm, 50 mV at the ring's 10 uA
 xmc_rail1 VSS VDDR VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ MOS decap, 0.84 pF
 xmc_rail2 VSS VDDR VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ MOS decap, 0.84 pF
@@ -90,12 +91,15 @@ xmp_buffer_b spare1 b3 buffer_top_b VDDR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 a
 xmn_buffer_b spare1 b3 buffer_bottom_b VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
 
 * output inverter chain
-* It stays on VDD, so that OUT swings rail to rail and its load current bypasses the filter.
-xmp_inv1 buffer2 buffer1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, long to cut crowbar on the slow input
+* It runs from the filtered rail too. On VDD the supply's bounce at the clock's edges moved the
+* chain's thresholds and reached the starve lines through the buffer stage, and that pulled the
+* ring onto 50/N MHz (design notes). OUT's high level is VDDR, 50 to 100 mV under VDD, and the
+* 20 fF load adds under 1 uA to the rail.
+xmp_inv1 buffer2 buffer1 VDDR VDDR sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, long to cut crowbar on the slow input
 xmn_inv1 buffer2 buffer1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, long to cut crowbar on the slow input
-xmp_inv2 buffer3 buffer2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
+xmp_inv2 buffer3 buffer2 VDDR VDDR sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
 xmn_inv2 buffer3 buffer2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic
-xmp_inv3 OUT buffer3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic, drives 20 fF
+xmp_inv3 OUT buffer3 VDDR VDDR sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic, drives 20 fF
 xmn_inv3 OUT buffer3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic, drives 20 fF
 
 * estimated wire loads

@@ -9,14 +9,31 @@ from pathlib import Path
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 
 
+def source(spec, cells, drawn):
+    """Whether a row's testbench simulates a drawn cell's extraction or schematics only."""
+    bench = spec.get("figure", "").partition(".")[0]
+    if "library" in drawn:
+        return "extracted core"
+    # a testbench without a cell list reads every cell
+    listed = cells.get(bench)
+    used = sorted(drawn) if not listed else [cell for cell in listed if cell in drawn]
+    return f"extracted {', '.join(used)}, other cells schematic" if used else "schematic"
+
+
 def main():
     if len(sys.argv) != 3:
         sys.exit("usage: results_table.py signoff/NAME.toml build/signoff/NAME/spec/values.csv")
     config = Path(sys.argv[1])
-    rows = {}
+    rows, cells, drawn = {}, {}, set()
     for path in (config.parent / f"{config.stem}.limits.toml", config):
-        for spec in tomllib.loads(path.read_text()).get("spec", []):
+        text = tomllib.loads(path.read_text())
+        for spec in text.get("spec", []):
             rows[spec["name"]] = spec
+        for bench in text.get("bench", []):
+            cells[bench["name"]] = bench.get("cell")
+        drawn |= {cell["name"] for cell in text.get("cell", []) if cell.get("layout")}
+        if text.get("library", {}).get("layout"):
+            drawn.add("library")
     values = {}
     with open(sys.argv[2], newline="") as handle:
         for record in csv.DictReader(handle):
@@ -26,29 +43,29 @@ def main():
         sys.exit(f"results_table: no figures in {sys.argv[2]}")
 
     # print the worst value against each bound
-    print("| Row | " + " | ".join(CORNERS) + " | Limit | Unit |")
-    print("|---|" + "---|" * len(CORNERS) + "---|---|")
+    print("| Row | " + " | ".join(CORNERS) + " | Limit | Unit | Source |")
+    print("|---|" + "---|" * len(CORNERS) + "---|---|---|")
     for name, spec in rows.items():
         if name not in values:
             continue
-        cells = []
+        found_cells = []
         for corner in CORNERS:
             found = values[name].get(corner)
             if not found:
-                cells.append("")
+                found_cells.append("")
                 continue
             if "min" in spec and "max" in spec:
-                cells.append(f"{min(found):.4g} to {max(found):.4g}")
+                found_cells.append(f"{min(found):.4g} to {max(found):.4g}")
                 continue
             worst = min(found) if "min" in spec else max(found)
-            cells.append(f"{worst:.4g}")
+            found_cells.append(f"{worst:.4g}")
         limit = " to ".join(str(spec[key]) for key in ("min", "max") if key in spec)
         if "min" in spec and "max" not in spec:
             limit = f"at least {spec['min']}"
         elif "max" in spec and "min" not in spec:
             limit = f"at most {spec['max']}"
         stretch = " (stretch)" if spec.get("stretch") else ""
-        print(f"| {name}{stretch} | " + " | ".join(cells) + f" | {limit} | {spec.get('unit', '')} |")
+        print(f"| {name}{stretch} | " + " | ".join(found_cells) + f" | {limit} | {spec.get('unit', '')} | {source(spec, cells, drawn)} |")
 
 
 if __name__ == "__main__":

@@ -35,8 +35,9 @@ cross-quad inside a ring of twelve dummy units. One shielded met4 lead per capac
 down the centre channel, and the two leads cross in mirror image, so T1 and T2 each
 extract to 7.98 fF. Every whole-macro testbench simulates the extracted core, with
 capacitance only. The clock generator and the ring are still schematics with estimated
-wire loads. The ring runs from a rail of its own behind 5 kOhm of poly and 4.2 pF of MOS
-decap, which reduces the pull of the clock through VDD.
+wire loads. The ring and its output inverters run from a rail of their own behind 5 kOhm of poly and
+4.2 pF of MOS decap, which keeps the clock's bounce on VDD from pulling the ring onto
+50/N MHz; only the VBP mirror leg draws from VDD directly.
 
 ![capmon_core layout](doc/layout_core.png)
 
@@ -48,7 +49,7 @@ decap, which reduces the pull of the clock through VDD.
 | VSS | ground | substrate and ground |
 | CLK | input | 50 MHz reference, full swing |
 | SEL | input | 0 selects C1, 1 selects C2, taken in while PH1 is high |
-| OUT | output | ring frequency, full-swing square wave for a pad buffer |
+| OUT | output | ring frequency, square wave from VSS to the ring's rail (50 to 100 mV under VDD) for a pad buffer |
 
 ## Results
 
