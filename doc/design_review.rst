@@ -154,8 +154,9 @@ later ones from the extracted core where they name it. "CI run" means the sign-o
      - The final frequency comes from a second run of the same sample (``alterparam`` and
        ``reset`` keep the draw). Holding VBN high at time zero did not make it settle from
        above at ss_cold (design notes), so the second run starts with a fast ramp instead.
-     - ``make crossings`` runs 10 seeded samples at tt and at ss_cold. Figures in the
-       crossings record.
+     - ``make crossings`` runs 10 seeded samples at tt and at ss_cold, each at its corner's
+       slowest ramp and clock case: t90 from 2.78 to 3.15 us at tt and from 2.24 to 2.63 us
+       at ss_cold, every sample within 4 us (crossings record).
    * - DR-14
      - A sweep that sits between two subharmonics shows no pull, and a fix that moves the
        ring moves where it meets one.

@@ -147,7 +147,10 @@ make ci
 `.ci/run` does the same, and installs `make` first where it is missing. `make sim` runs the
 function testbench at tt and prints f1, f2 and alpha_select. `make test` runs the Python
 tests of the measurement package alone, and `make gmid` writes the kit's gm/ID tables to
-`build/gmid`.
+`build/gmid`. `make crossings`, outside CI, runs the blocks and the function testbench at
+the crossings of the process, supply and temperature ends, and the start-up testbench
+under mismatch, and types out the tables that the crossings record in `doc/` quotes; it exits
+non-zero while any figure there misses or is missing.
 
 ## Files
 
