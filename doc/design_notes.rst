@@ -423,6 +423,17 @@ reads as a one, and the chain's 20 fF load adds under 1 uA to the rail. The deca
 settle_function reads 3.7, 6.7 and 9.1 ppm (subharmonic and function, ``signoff sim`` at
 each corner). Both rows are met.
 
+Pulls of the clock at the crossings
+-----------------------------------
+
+The crossings record shows settle_function missed at two crossings where the ring meets a
+ratio of the clock that the locked corners do not: 56 ppm at fs and 85 C, where the ring
+runs at 19.97 MHz, two fifths of 50 MHz, and 45 ppm at ff, 1.98 V and 85 C with the
+passives high, 1.7% under 50/3 MHz (function, ``make crossings``). The output chain's move
+onto the filtered rail cut the pull at 50/N MHz to a 6% spread, but a pull remains near
+these ratios. Not mended yet: the next candidates are the VBP leg, the last part of the ring
+on VDD, and a second RC section for the rail.
+
 CPU ledger
 ----------
 
