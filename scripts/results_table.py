@@ -9,6 +9,20 @@ from pathlib import Path
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 
 
+def deck_cells(deck):
+    """Subcircuits that a deck's instance lines name; the top cell capmon holds capmon_core."""
+    if not deck:
+        return None
+    found = set()
+    for line in Path(deck).read_text().splitlines():
+        words = [word for word in line.split() if "=" not in word]
+        if line[:1].lower() == "x" and len(words) > 1:
+            found.add(words[-1])
+    if "capmon" in found:
+        found.add("capmon_core")
+    return sorted(found)
+
+
 def source(spec, cells, drawn):
     """Whether a row's testbench simulates a drawn cell's extraction or schematics only."""
     bench = spec.get("figure", "").partition(".")[0]
@@ -30,7 +44,7 @@ def main():
         for spec in text.get("spec", []):
             rows[spec["name"]] = spec
         for bench in text.get("bench", []):
-            cells[bench["name"]] = bench.get("cell")
+            cells[bench["name"]] = bench.get("cell") or deck_cells(bench.get("deck"))
         drawn |= {cell["name"] for cell in text.get("cell", []) if cell.get("layout")}
         if text.get("library", {}).get("layout"):
             drawn.add("library")

@@ -53,43 +53,60 @@ wire loads. The ring and its output inverters run from a rail of their own behin
 
 ## Results
 
-Every figure below is from the schematic, simulated in ngspice with the kit's models by
-the CI sign-off run of commit 3612195 (`signoff run signoff/capmon.toml` from `.ci/run`,
-in a clean clone). `scripts/results_table.py` generated the table from that run's
-`build/signoff/capmon/spec/values.csv`. Each cell is the worst value at that corner (the
-range, for a row with two bounds), and each row names its testbench in
-`signoff/capmon.toml`. alpha, offset and frequency are set on the extracted core, which is
-not drawn yet, so their figures here are the schematic's. offset_mismatch is the mean and
-3 sigma of 30 seeded samples at tt. Rows after power are the project's own budgets.
+Every figure below is from ngspice with the kit's models, in the CI sign-off run of commit
+c4883e2 (`.ci/run` in a clean clone, which runs `signoff run` on both configurations).
+`scripts/results_table.py` typed the tables out from that run's
+`build/signoff/capmon/spec/values.csv` and `build/signoff/capmon_core/spec/values.csv`. Each
+cell is the worst value at that corner (the range, for a row with two bounds), and each row
+names its testbench in the configuration. The Source column says what the testbench
+simulates: the whole-macro testbenches read the extraction of the drawn core, with
+capacitance only, and the schematics of the clock generator, the ring and the kit's logic
+cells. offset_mismatch is the mean and 3 sigma of 30 seeded samples at each corner. Rows
+after power are the project's own budgets.
 
-| Row | tt | ss_cold | ff_hot | Limit | Unit |
-|---|---|---|---|---|---|
-| function_typ | 1.227 |  |  | at least 0.9 |  |
-| function | 1.227 | 1.218 | 1.108 | at least 0.9 |  |
-| alpha | 1.226 | 1.207 | 1.103 | at least 0.9 |  |
-| alpha_stretch (stretch) | 1.226 |  |  | at least 1.2 |  |
-| linearity | 6.718 | 17.89 | 7.118 | at most 10 | % |
-| offset | 0.03872 |  |  | at most 0.3 | % |
-| offset_stretch (stretch) | 0.03872 |  |  | at most 0.1 | % |
-| offset_mismatch | -0.04763 to 0.04492 |  |  | -0.5 to 0.5 | % |
-| frequency | 8.872 to 9.092 | 6.163 to 6.315 | 11.73 to 11.99 | 3 to 30 | MHz |
-| startup | 2.314 | 2.894 | 2.041 | at most 4 | us |
-| stability | 1.658 | 2.299 | 5.188 | at most 20 | % |
-| power | 36.12 | 37.46 | 35.45 | at most 150 | uW |
-| startup_leg | 0.3319 | 0.0005541 | 53.26 | at most 1000 | ppm |
-| sel_phase | 5.262 | 56.66 | 36.94 | at most 100 | ppm |
-| timestep | 91.6 |  |  | at most 20 | ppm |
-| settle_function | 24.98 | 222.2 | 54.74 | at most 20 | ppm |
-| settle_offset | 15.34 |  |  | at most 20 | ppm |
-| nonoverlap_min | 1.012 | 1.561 | 0.7516 | at least 0.5 | ns |
-| nonoverlap_max | 1.02 | 1.579 | 0.761 | at most 2 | ns |
-| ring_gain | 0.9404 | 0.9921 | 0.8814 | at least 0.9 |  |
-| ring_ripple | 8.069e-05 | 0.0002576 | 0.0001884 | at most 0.0001 |  |
+`signoff/capmon.toml`:
 
-Five rows are missed and stand on `signoff/pending` with their reasons: linearity at
-ss_cold, where the ring is pulled toward 50/8 MHz, timestep, settle_function, ring_gain at
-ff_hot and ring_ripple. That CI run took 40 minutes on 8 cores (4.9 hours of CPU), and
-the linearity testbench at ss_cold, one transient of 28 minutes, sets its length.
+| Row | tt | ss_cold | ff_hot | Limit | Unit | Source |
+|---|---|---|---|---|---|---|
+| function_typ | 1.142 |  |  | at least 0.9 |  | extracted capmon_core, other cells schematic |
+| function | 1.142 | 1.129 | 1.011 | at least 0.9 |  | extracted capmon_core, other cells schematic |
+| alpha | 1.134 | 1.124 | 1.004 | at least 0.9 |  | extracted capmon_core, other cells schematic |
+| alpha_stretch (stretch) | 1.134 |  |  | at least 1.2 |  | extracted capmon_core, other cells schematic |
+| linearity | 1.809 | 1.065 | 2.072 | at most 10 | % | extracted capmon_core, other cells schematic |
+| offset | 0.002925 |  |  | at most 0.3 | % | extracted capmon_core, other cells schematic |
+| offset_stretch (stretch) | 0.002925 |  |  | at most 0.1 | % | extracted capmon_core, other cells schematic |
+| offset_mismatch | -0.02338 to 0.01754 | -0.1125 to 0.1 | -0.01686 to 0.01669 | -0.5 to 0.5 | % | extracted capmon_core, other cells schematic |
+| frequency | 11.53 to 11.79 | 7.81 to 7.988 | 15.25 to 15.56 | 3 to 30 | MHz | extracted capmon_core, other cells schematic |
+| startup | 2.9 | 2.419 | 1.99 | at most 4 | us | extracted capmon_core, other cells schematic |
+| stability | 0.1578 | 0.1587 | 0.2698 | at most 20 | % | extracted capmon_core, other cells schematic |
+| power | 43.2 | 44.17 | 42.76 | at most 150 | uW | extracted capmon_core, other cells schematic |
+| startup_leg | 0.2326 | 0.0004303 | 22.36 | at most 1000 | ppm | extracted capmon_core, other cells schematic |
+| subharmonic | 5.833 | 6.238 | 5.614 | at most 10 | % | extracted capmon_core, other cells schematic |
+| sel_phase | 1.704 | 3.531 | 1.784 | at most 100 | ppm | extracted capmon_core, other cells schematic |
+| timestep | 4421 |  |  | at most 20 | ppm | extracted capmon_core, other cells schematic |
+| settle_function | 3.725 | 6.749 | 9.1 | at most 20 | ppm | extracted capmon_core, other cells schematic |
+| settle_offset | 0.9313 |  |  | at most 20 | ppm | extracted capmon_core, other cells schematic |
+| nonoverlap_min | 1.012 | 1.561 | 0.7516 | at least 0.5 | ns | schematic |
+| nonoverlap_max | 1.02 | 1.579 | 0.761 | at most 2 | ns | schematic |
+| ring_gain | 0.9684 | 1 | 0.8945 | at least 0.9 |  | schematic |
+| ring_ripple | 2.46e-05 | 0.002599 | 8.422e-05 | at most 0.0001 |  | schematic |
+
+`signoff/capmon_core.toml` (the drawn core alone):
+
+| Row | tt | ss_cold | ff_hot | Limit | Unit | Source |
+|---|---|---|---|---|---|---|
+| offset | 0.002606 |  |  | at most 0.3 | % | extracted core |
+| coupling | 6e-05 |  |  | at most 0.05 | % | extracted core |
+
+Rows still missed stand on `signoff/pending` with their reasons: timestep, ring_gain at
+ff_hot and ring_ripple at ss_cold (the ring block on its stand-in bias), and the drawn
+core's offset row, met at 0.0026% but judged on layout only while the clock generator that
+drives it in the testbench is still a schematic. The crossings record lists the misses at
+the crossings of the ranges.
+
+That CI run took about 145 minutes for `signoff/capmon.toml` alone on 8 cores, while
+`make crossings` shared the machine for its first 90 minutes, against the aim of 60; the CPU ledger in the design
+notes gives the measured cost of the testbenches and the steps that would bring it down.
 
 ## Testbenches
 
