@@ -416,8 +416,8 @@ testbench at tt on the extracted core, retuned onto 50/4 MHz:
    and the buffer's starve devices share their gate lines with the ring's.
 
 The fix puts the output chain on the filtered rail as well, so that only the VBP leg draws
-from VDD directly. OUT's high level is VDDR, 50 to 100 mV under VDD, which the pad buffer
-reads as a one, and the chain's 20 fF load adds under 1 uA to the rail. The decap stays at
+from VDD directly. OUT's high level is VDDR, about 45 mV under VDD at tt by the ring block's 8.6 uA through
+5 kOhm (ring, ``signoff sim``, schematic); the pad buffer reads it as a one. The decap stays at
 4.2 pF, since run 2 showed that more buys nothing. After the fix the step alphas spread by
 5.8% at tt (50/4 MHz), 6.2% at ss_cold (50/6 MHz) and 5.6% at ff_hot (50/3 MHz), and
 settle_function reads 3.7, 6.7 and 9.1 ppm (subharmonic and function, ``signoff sim`` at
@@ -520,3 +520,11 @@ Scaled the same way, the whole CI run needs about 46,000 CPU s, some 95 minutes 
 and the 60-minute bound is not met. The time-outs are now about twice the longest wall time
 seen. The four steps above take an estimated 11,000 CPU s off; the offset runs' start-up
 (step 1) is the largest single share, about 5,500 CPU s over the 91 offset runs. None of the four steps was built in this issue.
+
+The last CI run, of commit c4883e2 (clean clone, empty HOME; ``make crossings`` shared the
+machine for its first 90 minutes), printed these ngspice CPU seconds per testbench for
+``signoff/capmon.toml``: offset 15,096 (91 runs), linearity 10,342, subharmonic 6,116,
+function 4,168, alpha 2,838, timestep 941, core 476; the plain decks took start-up 3,241,
+power 445, ring 293 and clkgen 12 wall seconds. ``signoff/capmon_core.toml`` added 150 CPU
+seconds of offset. That is about 43,700 s in all, and the run took about 145 minutes.
+

@@ -93,8 +93,8 @@ xmn_buffer_b spare1 b3 buffer_bottom_b VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * output inverter chain
 * It runs from the filtered rail too. On VDD the supply's bounce at the clock's edges moved the
 * chain's thresholds and reached the starve lines through the buffer stage, and that pulled the
-* ring onto 50/N MHz (design notes). OUT's high level is VDDR, 50 to 100 mV under VDD, and the
-* 20 fF load adds under 1 uA to the rail.
+* ring onto 50/N MHz (design notes). OUT's high level is VDDR, about 45 mV under VDD at tt and
+* 60 mV at ff_hot (the ring block's 8.6 and 11.7 uA times 5 kOhm, ring, signoff sim).
 xmp_inv1 buffer2 buffer1 VDDR VDDR sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, long to cut crowbar on the slow input
 xmn_inv1 buffer2 buffer1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, long to cut crowbar on the slow input
 xmp_inv2 buffer3 buffer2 VDDR VDDR sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic

@@ -49,7 +49,7 @@ wire loads. The ring and its output inverters run from a rail of their own behin
 | VSS | ground | substrate and ground |
 | CLK | input | 50 MHz reference, full swing |
 | SEL | input | 0 selects C1, 1 selects C2, taken in while PH1 is high |
-| OUT | output | ring frequency, square wave from VSS to the ring's rail (50 to 100 mV under VDD) for a pad buffer |
+| OUT | output | ring frequency, square wave from VSS to the ring's rail (about 45 to 60 mV under VDD, estimated from the ring block's current, ring testbench, schematic) for a pad buffer |
 
 ## Results
 
