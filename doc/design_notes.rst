@@ -411,14 +411,16 @@ testbench at tt on the extracted core, retuned onto 50/4 MHz:
    better. The ring's own rail was therefore no longer the path.
 3. Diagnostic copies, five points from -0.5% to +0.5% at the load scale of run 2, each with
    one part moved onto an ideal 1.8 V source of its own: the VBP leg, 17.8%; the output
-   inverter chain, 2.2%. The pull entered through the output chain: VDD's bounce moves the
-   thresholds of the chain's first inverter, whose input is the starved buffer's output,
-   and the buffer's starve devices share their gate lines with the ring's.
+   inverter chain, 2.2%. The pull entered through the output chain. The route inside it was not
+   traced; a likely one is VDD's bounce moving the threshold of the chain's first
+   inverter, whose input is the starved buffer's output, whose starve devices share their
+   gate lines with the ring's.
 
 The fix puts the output chain on the filtered rail as well, so that only the VBP leg draws
 from VDD directly. OUT's high level is VDDR, about 45 mV under VDD at tt by the ring block's 8.6 uA through
 5 kOhm (ring, ``signoff sim``, schematic); the pad buffer reads it as a one. The decap stays at
-4.2 pF, since run 2 showed that more buys nothing. After the fix the step alphas spread by
+4.2 pF, since run 2 showed that more buys nothing. Whether the filtered rail is still
+needed once the chain is off VDD was not run. After the fix the step alphas spread by
 5.8% at tt (50/4 MHz), 6.2% at ss_cold (50/6 MHz) and 5.6% at ff_hot (50/3 MHz), and
 settle_function reads 3.7, 6.7 and 9.1 ppm (subharmonic and function, ``signoff sim`` at
 each corner). Both rows are met.

@@ -91,9 +91,9 @@ xmp_buffer_b spare1 b3 buffer_top_b VDDR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 a
 xmn_buffer_b spare1 b3 buffer_bottom_b VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
 
 * output inverter chain
-* It runs from the filtered rail too. On VDD the supply's bounce at the clock's edges moved the
-* chain's thresholds and reached the starve lines through the buffer stage, and that pulled the
-* ring onto 50/N MHz (design notes). OUT's high level is VDDR, about 45 mV under VDD at tt and
+* It runs from the filtered rail too. On VDD the supply's bounce at the clock's edges pulled the
+* ring onto 50/N MHz through this chain (diagnostic copies in the design notes); the route inside
+* it, probably the first inverter's threshold and the shared starve lines, was not traced. OUT's high level is VDDR, about 45 mV under VDD at tt and
 * 60 mV at ff_hot (the ring block's 8.6 and 11.7 uA times 5 kOhm, ring, signoff sim).
 xmp_inv1 buffer2 buffer1 VDDR VDDR sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, long to cut crowbar on the slow input
 xmn_inv1 buffer2 buffer1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, long to cut crowbar on the slow input
