@@ -14,7 +14,7 @@ def main():
 
     # run C2 at nominal, +1% and -1%, C2 selected
     (f0, settle0), (f_plus, settle_plus), (f_minus, settle_minus) = harness.sweep(
-        env, "alpha", cells, [0.0, DCC, -DCC])
+        env, "alpha", cells, [0.0, DCC, -DCC], options=harness.FAST_OPTIONS)
 
     harness.emit("alpha", measure.alpha(f0, f_plus, DCC))
     harness.emit("alpha", measure.alpha(f0, f_minus, -DCC))

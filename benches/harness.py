@@ -25,10 +25,15 @@ MACRO_CORE = "xdut.xcore"
 BENCH_CORE = "xcore"
 
 # The default chgtol of 10 fC exceeds the 6 fC that C moves each cycle, and the ring then
-# read 12% fast. reltol 3e-4 cuts the per-period scatter of the ring from 220 to 50 ppm rms
-# at 1.7 times the CPU of 1e-3; tighter settings moved the settled frequency by up to
-# 1500 ppm without converging, as the time-step study in the design notes shows.
+# read 12% fast. reltol 3e-4 holds 20-period windows of the settled ring within a few ppm of
+# each other, which the 20 ppm settle rows need; tighter settings moved the settled
+# frequency by up to 1500 ppm without converging, as the time-step study in the design
+# notes shows.
 OPTIONS = "reltol=3e-4 chgtol=3e-16 klu"
+# Figures with limits far above the 40 to 130 ppm of window noise that reltol 1e-3 leaves
+# (alpha, the offset testbench) run at it, for 0.6 times the CPU; at tt it moved f by
+# 10 ppm and alpha by 0.4%.
+FAST_OPTIONS = "reltol=1e-3 chgtol=3e-16 klu"
 MAXSTEP = "0.2n"
 # Without the ring there is no slow edge to time, and a 1 ns step moved the core's current
 # by under 5 ppm at reltol 3e-4, at 0.84 times the CPU of 0.2 ns.
@@ -242,7 +247,8 @@ wrdata {wave} i(vcopy) {save}
 """
 
 
-def simulate_core(env, name, netlist, tstop, sel_edges=(), alters=(), extra="", save=""):
+def simulate_core(env, name, netlist, tstop, sel_edges=(), alters=(), extra="", save="",
+                  options=OPTIONS):
     """Write and run one transient of the clock generator and core, return its waveforms.
 
     The bias current is i(vcopy), the drain current of a copy of MN2.
@@ -254,7 +260,7 @@ def simulate_core(env, name, netlist, tstop, sel_edges=(), alters=(), extra="", 
     run = run_lines(tstop, CORE_MAXSTEP, alters, element)
     (folder / f"{name}.sp").write_text(CORE_DECK.format(
         name=name, header=env["header"], netlist=netlist, extra=extra, ramp="1e-6", vdd=vdd,
-        rsup=SUPPLY_RESISTANCE, sel_pwl=sel_pwl(vdd, sel_edges), options=OPTIONS, save=save,
+        rsup=SUPPLY_RESISTANCE, sel_pwl=sel_pwl(vdd, sel_edges), options=options, save=save,
         run=run, wave=wave.name))
     run_ngspice(folder, name)
     return read_wrdata(wave, breakpoints=True)
@@ -316,6 +322,9 @@ class Timing:
     TAIL_TAU = {"tt": 0.26e-6, "ss_cold": 0.26e-6, "ff_hot": 0.26e-6}
     # settle until the step's remainder is this share of f
     RESIDUAL = 5e-6
+    # A sweep step of 0.25% moves f by about 3000 ppm, so 20 ppm left over moves its step
+    # alpha by under 1%, and in the same direction on every step.
+    SWEEP_RESIDUAL = 20e-6
     # start-up to within 10% of the final frequency, at most 2.9 us at every corner
     STARTUP = 3e-6
     # the core alone, without the ring's filters, is within 2 ppm of its current by then
@@ -337,9 +346,10 @@ class Timing:
         self.ph1_offset = clk_start_us * 1e-6 + self.PH1_OFFSET
         self.ph2_offset = clk_start_us * 1e-6 + self.PH2_OFFSET
 
-    def settle(self, step):
-        """Wait after a change of f by the share step, until its remainder is RESIDUAL."""
-        return self.TAIL_START + self.tail_tau * math.log(max(self.TAIL_LEFT * step / self.RESIDUAL, 1.0))
+    def settle(self, step, residual=None):
+        """Wait after a change of f by the share step, until its remainder is residual."""
+        residual = self.RESIDUAL if residual is None else residual
+        return self.TAIL_START + self.tail_tau * math.log(max(self.TAIL_LEFT * step / residual, 1.0))
 
     def windows(self, periods, count=2):
         """Time that count windows of periods take at the lowest expected frequency, with margin."""
@@ -357,7 +367,7 @@ def timing(env, ramp_us=1.0, clk_start_us=0.0):
 
 
 def sweep(env, name, cells, fractions, periods=20, step_wait=None, extra="", count=2,
-          maxstep=MAXSTEP, before=""):
+          maxstep=MAXSTEP, before="", options=OPTIONS):
     """Ring frequency with C2 selected at each dC/C in fractions, in one transient.
 
     The first point settles from the supply ramp, each later one after C2's unit is
@@ -380,7 +390,7 @@ def sweep(env, name, cells, fractions, periods=20, step_wait=None, extra="", cou
     if fractions[0] != 0:
         alters.insert(0, (plan.start, first))
     wave = simulate(env, name, cells, tstop, sel_edges=[(sel_time, 1)], alters=alters, extra=extra,
-                    maxstep=maxstep, before=before)
+                    maxstep=maxstep, before=before, options=options)
 
     results = []
     level = threshold(env)

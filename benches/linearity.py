@@ -16,7 +16,7 @@ def main():
     env = harness.environment()
     fractions = [-0.02 + STEP * k for k in range(POINTS)]
     cells = harness.netlist_with_c2(env, 0.0, "nominal")
-    step_wait = harness.timing(env).settle(STEP * F_PER_C)
+    step_wait = harness.timing(env).settle(STEP * F_PER_C, harness.Timing.SWEEP_RESIDUAL)
 
     # Run the lower and upper halves side by side, each in one transient with C2 selected.
     # The middle point is simulated in both, and every step lies within one transient.

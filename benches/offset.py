@@ -8,6 +8,8 @@ from harness import measure
 
 DCC = 0.01
 WINDOW_CYCLES = 25
+# The gain only scales the offset, so 1e-4 left of its 1.3% step moves the figure by under 1%.
+GAIN_RESIDUAL = 1e-4
 
 # capacitor mismatch off, transistors keep theirs
 NO_CAP_MISMATCH = ".param sw_mm_cmim=0"
@@ -23,9 +25,10 @@ def main():
     ends = [plan.core_first_window + span]
     sel_time = (int(ends[0] / harness.CLOCK_PERIOD) + 1) * harness.CLOCK_PERIOD + plan.ph1_offset
     ends.append(sel_time + plan.wait + span)
-    ends.append(ends[-1] + plan.settle(DCC * 1.3) + span)
+    ends.append(ends[-1] + plan.settle(DCC * 1.3, GAIN_RESIDUAL) + span)
     wave = harness.simulate_core(env, "offset", cells, ends[-1] + 0.1e-6, [(sel_time, 1)],
-                                 [(ends[1], 1 + harness.C2_UNITS * DCC)], extra=NO_CAP_MISMATCH)
+                                 [(ends[1], 1 + harness.C2_UNITS * DCC)], extra=NO_CAP_MISMATCH,
+                                 options=harness.FAST_OPTIONS)
     t = wave["time"]
     bias = wave["i(vcopy)"]
     results = harness.bias_windows(t, bias, ends, span, WINDOW_CYCLES)

@@ -1,7 +1,7 @@
 * capmon start-up testbench
 .include netlist/capmon.spice
 .param vdd=1.8 ramp_us=1 clk_start_us=0
-.param run_us={max(ramp_us, clk_start_us) + 7}
+.param run_us={max(ramp_us, clk_start_us) + 6}
 .csparam run_us={run_us}
 .csparam ramp_us={ramp_us}
 .csparam clk_start_us={clk_start_us}
@@ -38,7 +38,7 @@ echo "startup: final run"
 alterparam ramp_us=0.01
 alterparam clk_start_us=0
 reset
-tran 0.1n 12u 0 0.5n
+tran 0.1n 10u 0 0.5n
 wrdata final.dat v(pad)
 .endc
 .end

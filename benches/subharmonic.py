@@ -36,11 +36,14 @@ def main():
     env = harness.environment()
     cells = harness.netlist_with_c2(env, 0.0, "nominal")
 
-    # run the ring free at its own load and at a trial load, side by side
+    # Run the ring free at its own load and at a trial load, side by side. They only place
+    # the retuned ring, which the sweep's 1.3% span of f forgives by far, so they run at the
+    # faster settings.
     with ThreadPoolExecutor(2) as pool:
-        own = pool.submit(harness.sweep, env, "subharmonic_own", cells, [0.0])
+        own = pool.submit(harness.sweep, env, "subharmonic_own", cells, [0.0],
+                          options=harness.FAST_OPTIONS)
         trial = pool.submit(harness.sweep, env, "subharmonic_trial", cells, [0.0],
-                            before=retune_lines(TRIAL_SCALE))
+                            before=retune_lines(TRIAL_SCALE), options=harness.FAST_OPTIONS)
     [(f_own, _)] = own.result()
     [(f_trial, _)] = trial.result()
     slope = math.log(f_trial / f_own) / math.log(TRIAL_SCALE)
@@ -54,20 +57,31 @@ def main():
     print(f"ring at {f_own / 1e6:.6f} MHz, d ln f/d ln C_load = {slope:.4f}; "
           f"retuned by a load scale of {scale:.5f} onto 50/{divisor} MHz", flush=True)
 
-    # sweep C2 from -1% to +1% across the subharmonic
+    # Sweep C2 from -1% to +1% across the subharmonic, in two halves side by side that both
+    # hold the middle point, so that every step lies within one transient.
     fractions = [-STEP * (POINTS // 2) + STEP * k for k in range(POINTS)]
-    step_wait = harness.timing(env).settle(STEP * F_PER_C)
-    results = harness.sweep(env, "subharmonic", cells, fractions, step_wait=step_wait, count=1,
-                            before=retune_lines(scale))
-    frequencies = [frequency for frequency, _ in results]
-    for k, (dcc, frequency) in enumerate(zip(fractions, frequencies)):
-        offset = 1e6 * (frequency / target - 1)
-        print(f"point {k}: dC/C = {100 * dcc:+.2f}%, f = {frequency / 1e6:.6f} MHz, "
-              f"{offset:+.0f} ppm from 50/{divisor} MHz", flush=True)
+    step_wait = harness.timing(env).settle(STEP * F_PER_C, harness.Timing.SWEEP_RESIDUAL)
+    middle = POINTS // 2
+    halves = [fractions[:middle + 1], fractions[middle:]]
+    with ThreadPoolExecutor(2) as pool:
+        runs = [pool.submit(harness.sweep, env, f"subharmonic_{part}", cells, half,
+                            step_wait=step_wait, count=1, before=retune_lines(scale))
+                for part, half in zip(("low", "high"), halves)]
+    results = [run.result() for run in runs]
 
-    steps = measure.step_alphas(frequencies, [1 + dcc for dcc in fractions])
+    steps = []
+    for half, result in zip(halves, results):
+        frequencies = [frequency for frequency, _ in result]
+        steps.extend(measure.step_alphas(frequencies, [1 + dcc for dcc in half]))
+        for dcc, frequency in zip(half, frequencies):
+            offset = 1e6 * (frequency / target - 1)
+            print(f"dC/C = {100 * dcc:+.2f}%: f = {frequency / 1e6:.6f} MHz, "
+                  f"{offset:+.0f} ppm from 50/{divisor} MHz", flush=True)
+    centre = results[1][0][0]
+    print(f"middle point differs by {1e6 * (centre / results[0][-1][0] - 1):+.1f} ppm between "
+          f"the halves", flush=True)
     harness.emit("subharmonic_divisor", divisor)
-    harness.emit("f_centre_mhz", frequencies[POINTS // 2] / 1e6)
+    harness.emit("f_centre_mhz", centre / 1e6)
     harness.emit("alpha_step_min", min(steps))
     harness.emit("alpha_step_max", max(steps))
     harness.emit("alpha_spread_pct", measure.alpha_spread_pct(steps))

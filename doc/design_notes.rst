@@ -375,7 +375,7 @@ sample, and two macros differ by several percent in bias current, so about one g
 in four would have left the 10% band. The testbench now reruns the same sample in the same
 ngspice session (``alterparam`` and ``reset`` keep its mismatch) with a 10 ns ramp and the
 clock from time zero, and takes the final frequency from that run's last 20 periods of a
-12 us record. The run fails if its last two 20-period windows differ by more than 1%, so a
+10 us record. The run fails if its last two 20-period windows differ by more than 1%, so a
 bias that creeps instead of settling cannot pass as final.
 
 A rerun with the supply up and VBN held at 0.9 V at time zero, the reference macro's old
@@ -530,3 +530,60 @@ function 4,168, alpha 2,838, timestep 941, core 476; the plain decks took start-
 power 445, ring 293 and clkgen 12 wall seconds. ``signoff/capmon_core.toml`` added 150 CPU
 seconds of offset. That is about 43,700 s in all, and the run took about 145 minutes.
 
+
+Two of the four steps above were built, together with three more, after single runs at tt
+(``signoff sim`` of each testbench, seven or eight runs sharing the 8 cores) had measured
+what each saves:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Testbench
+     - Before, CPU s a run
+     - After, CPU s a run
+     - Figures at tt, before and after
+   * - reltol 1e-3, and the gain step settled to 1e-4 instead of 5 ppm
+     - ``offset``
+     - 144
+     - 76
+     - offset 0.0029% and 0.0061%, gain 1.1167 and 1.1156, settle 0.93 and 6.0 ppm
+   * - reltol 1e-3
+     - ``alpha``
+     - 946 in CI
+     - 473
+     - alpha 1.134 and 1.139
+   * - sweep steps settled to 20 ppm instead of 5 ppm
+     - ``linearity``, each half
+     - 1,720 in CI
+     - not run
+     - not run
+   * - reltol 1e-3 for the two free runs, sweep in two halves side by side, steps
+       settled to 20 ppm
+     - ``subharmonic``
+     - 200 and 990 in CI
+     - 170 and 713
+     - spread 5.83% and 1.47%, the centre 690 ppm above 50/4 MHz
+   * - records 6 us after the later of ramp and clock instead of 7 us, final run 10 us
+       instead of 12 us
+     - ``startup``
+     - 160 to 200 wall
+     -
+     - t90 2.90 us in both
+
+The function testbench stays at reltol 3e-4: at reltol 1e-3 its two runs took 324 s
+instead of 545 s and alpha_select moved from 1.1417 to 1.1390, but the 20-period windows of
+the alpha and linearity runs at reltol 1e-3 disagreed by 11 to 36 ppm at tt, against the
+20 ppm of settle_function. The linearity testbench was tried at reltol 1e-3 and kept at
+3e-4: each half took 745 s at tt, against 1,230 to 1,700 s in the CI run of f48a05f, but
+the spread rose from 1.81%
+to 3.27% at tt, and with the 20 ppm steps as well it read 4.73% at tt, 5.64% at ff_hot and
+13.9% at ss_cold, where its first windows disagreed by 132 ppm (linearity, ``signoff sim``
+at each corner). That spread is window noise, not the circuit. The subharmonic sweep keeps
+reltol 3e-4 for the same reason, and because its spread holds the pull that it measures.
+
+The two long sweeps are now listed first in the configuration and the 91 short offset runs
+after them, so that they fill the cores at the end if signoff starts runs in the listed
+order. In which order signoff starts them was not read. Splitting the
+subharmonic sweep shortens its longest chain from about 56 us of simulated time at tt to
+about 32 us.

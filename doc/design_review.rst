@@ -142,10 +142,12 @@ later ones from the extracted core where they name it. "CI run" means the sign-o
        mismatch runs and the extracted core are added, and a converged time step could
        double the cost of each run.
      - serious
-     - A time-step study chose reltol 3e-4 with a 0.2 ns step (design notes). Windows are
-       sized from each corner's own frequency, the start-up deck simulates one macro at a
-       0.5 ns step, and the offset testbench runs at core level. The CPU ledger in the
-       design notes lists every testbench.
+     - A time-step study chose reltol 3e-4 with a 0.2 ns step for the rows judged to
+       20 ppm, and alpha, the subharmonic free runs and the offset testbench run
+       at reltol 1e-3 (design notes). Windows are sized from each corner's own frequency,
+       sweep steps settle to 20 ppm, the start-up deck simulates one macro at a 0.5 ns
+       step, and the offset testbench runs at core level. The CPU ledger in the design
+       notes lists every testbench.
      - CPU ledger in the design notes. CI prints the CPU time of every testbench.
    * - DR-13
      - Start-up under mismatch against a reference macro fails good circuits, because the

@@ -141,9 +141,12 @@ frequency from a second run of the same mismatch sample with a fast ramp, so a b
 sticks low after one start-up sequence fails instead of reading as settled.
 
 The simulator settings are `reltol=3e-4 chgtol=3e-16` with a 0.2 ns maximum step for the
-whole macro and 1 ns for the core-level testbenches, chosen by the time-step study in the
-design notes (section "Simulator settings do not converge on the ring frequency"), which
-also hold the CPU ledger. The start-up deck runs at
+function, linearity, subharmonic and time-step testbenches, whose rows need 20-period
+windows that repeat to some 20 ppm, chosen by the time-step study in the design notes
+(section "Simulator settings do not converge on the ring frequency"), which also hold the
+CPU ledger. The alpha testbench, the subharmonic testbench's free runs and the offset
+testbench run at `reltol=1e-3`, because their limits lie far above the 10 to 130 ppm of
+window noise that it leaves, and the core-level testbenches at a 1 ns step. The start-up deck runs at
 `reltol=1e-3` and 0.5 ns, which a 10% band allows.
 
 ## Use
