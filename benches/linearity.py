@@ -4,6 +4,7 @@
 from concurrent.futures import ThreadPoolExecutor
 
 import harness
+import subharmonic
 from harness import measure
 
 STEP = 0.0025
@@ -20,13 +21,17 @@ def main():
 
     # Run the lower and upper halves side by side, each in one transient with C2 selected.
     # The middle point is simulated in both, and every step lies within one transient.
+    # The sweep across the nearest subharmonic runs beside them, because signoff starts the
+    # testbenches of the project's own rows last, and it is the longest chain of runs.
     middle = POINTS // 2
     halves = [fractions[:middle + 1], fractions[middle:]]
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(3) as pool:
+        retuned = pool.submit(subharmonic.run, env, cells)
         runs = [pool.submit(harness.sweep, env, f"linearity_{part}", cells, half, step_wait=step_wait,
                             count=1)
                 for part, half in zip(("low", "high"), halves)]
-    results = [run.result() for run in runs]
+        results = [run.result() for run in runs]
+        retuned_figures = retuned.result()
 
     steps = []
     for half, result in zip(halves, results):
@@ -42,6 +47,8 @@ def main():
     harness.emit("alpha_step_min", min(steps))
     harness.emit("alpha_step_max", max(steps))
     harness.emit("settle_ppm", 1e6 * max(results[0][0][1], results[1][0][1]))
+    for name, value in retuned_figures.items():
+        harness.emit(name, value)
 
 
 if __name__ == "__main__":

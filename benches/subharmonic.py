@@ -1,5 +1,4 @@
-#!/usr/bin/env python3
-# capmon subharmonic testbench
+# capmon sweep across the nearest subharmonic of the clock
 
 import math
 from concurrent.futures import ThreadPoolExecutor
@@ -32,10 +31,8 @@ def nearest_subharmonic(frequency):
     return min(candidates, key=lambda n: abs(CLOCK_HZ / n - frequency))
 
 
-def main():
-    env = harness.environment()
-    cells = harness.netlist_with_c2(env, 0.0, "nominal")
-
+def run(env, cells):
+    """Sweep C2 across the nearest 50/N MHz in a retuned copy and return its figures by name."""
     # Run the ring free at its own load and at a trial load, side by side. They only place
     # the retuned ring, which the sweep's 1.3% span of f forgives by far, so they run at the
     # faster settings.
@@ -80,12 +77,6 @@ def main():
     centre = results[1][0][0]
     print(f"middle point differs by {1e6 * (centre / results[0][-1][0] - 1):+.1f} ppm between "
           f"the halves", flush=True)
-    harness.emit("subharmonic_divisor", divisor)
-    harness.emit("f_centre_mhz", centre / 1e6)
-    harness.emit("alpha_step_min", min(steps))
-    harness.emit("alpha_step_max", max(steps))
-    harness.emit("alpha_spread_pct", measure.alpha_spread_pct(steps))
-
-
-if __name__ == "__main__":
-    harness.run_bench(main)
+    return {"subharmonic_divisor": divisor, "subharmonic_centre_mhz": centre / 1e6,
+            "subharmonic_step_min": min(steps), "subharmonic_step_max": max(steps),
+            "subharmonic_spread_pct": measure.alpha_spread_pct(steps)}

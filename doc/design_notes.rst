@@ -587,3 +587,50 @@ after them, so that they fill the cores at the end if signoff starts runs in the
 order. In which order signoff starts them was not read. Splitting the
 subharmonic sweep shortens its longest chain from about 56 us of simulated time at tt to
 about 32 us.
+
+The clean-clone CI run of commit 2142995 (``.ci/run`` in an empty HOME, two ``signoff
+sim`` runs of the linearity and function testbenches at tt sharing the machine for its last
+25 minutes) took 78 minutes, and ``signoff/capmon.toml`` printed these CPU seconds per
+testbench: linearity 7,418 (3 runs), subharmonic 6,109, offset 6,784 (91 runs), function
+3,252, alpha 1,382, timestep 988, core 418; the plain decks took start-up 2,627, power 360,
+ring 291 and clkgen 17 wall seconds. That is 28,500 s in all against 43,700 s in the run of
+c4883e2. The linearity spread read 2.0%, 1.2% and 2.6%, and offset_mismatch -0.030 to
+0.025%, -0.141 to 0.132% and -0.025 to 0.023% at tt, ss_cold and ff_hot.
+
+In the same run, signoff started the testbenches in the order
+of the rows that use them, the locked rows first: alpha, function and linearity at once,
+then offset, startup and power, and only then the testbenches of the project's own rows
+(core, subharmonic, timestep, clkgen, ring), read from the start times of their run
+folders. The subharmonic testbench, whose free runs and sweep make the longest chain of
+runs, thus began 46 minutes into the run and set its end. Its sweep now runs inside the
+linearity testbench, beside the linearity halves, and the time-step row is read from the
+function testbench at tt, which runs its PH1 transient a third time at half the maximum
+step and compares every 20-period window of f1 and f2. The separate time-step testbench
+remains for the time-step study only, in the crossings configuration.
+
+At 28,500 CPU s the run needs at least 60 minutes of full load on 8 cores, so the 60-minute
+bound is still not met. The steps that remain, each without dropping a row, corner or
+sample, are:
+
+1. Later transients of a testbench started from the settled node voltages of its first
+   transient, as the architecture allows. The 7 us start-up is about 30% of each
+   whole-macro record, and the linearity halves and the subharmonic runs could share one.
+2. Offset samples that start the core at its operating point, with about 5 of each run's
+   13 us spent on start-up.
+3. Windows sized from the frequency measured in the same transient instead of 7% under the
+   corner's nominal and 10% margin, which takes about 15% off every window.
+
+Pull at 50/3 MHz at ff_hot
+--------------------------
+
+With its free runs at reltol 1e-3, the subharmonic testbench placed the retuned ring's
+middle point 29 ppm above 50/3 MHz at ff_hot (CI run of commit 2142995). There the ring is
+pulled: the half of the sweep that reaches the middle point from below reads it 169 ppm
+lower than the half that starts on it, and the step alphas on either side read 0.954 and
+1.057, a spread of 10.09% against 10%. At ss_cold the middle point sat 0.08% from 50/6 MHz
+and the spread read 7.98%, and at tt, 690 ppm from 50/4 MHz, 1.47%. The 5.6% at ff_hot in
+the earlier runs came from a sweep whose middle point was not recorded, and that lay
+further from the ratio than 29 ppm is likely. The row stands on the pending list. The
+pull is the one that the crossings record shows at ff with the passives high, and the
+candidates for it are the same: the VBP leg, the last part of the ring on VDD, and a second
+RC section for the rail. None was tried.

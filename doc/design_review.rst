@@ -167,7 +167,9 @@ later ones from the extracted core where they name it. "CI run" means the sign-o
        50/N MHz at every corner and sweeps dC/C from -1% to +1% in 0.25% steps.
      - Row ``subharmonic`` at every corner: 5.8%, 6.2% and 5.6% at tt, ss_cold and ff_hot
        (``signoff sim``) once the ring's output chain moved onto the filtered rail, after
-       18.9% and 21.5% with the chain on VDD (design notes).
+       18.9% and 21.5% with the chain on VDD (design notes). In the CI run of commit
+       2142995 it read 1.47%, 7.98% and 10.09%, with the middle point 29 ppm from 50/3 MHz
+       at ff_hot, so the row is missed there and stands on the pending list.
    * - DR-15
      - The extracted core is flat, so lookups by schematic path fail on it.
      - moderate

@@ -54,7 +54,7 @@ wire loads. The ring and its output inverters run from a rail of their own behin
 ## Results
 
 Every figure below is from ngspice with the kit's models, in the CI sign-off run of commit
-c4883e2 (`.ci/run` in a clean clone, which runs `signoff run` on both configurations).
+2142995 (`.ci/run` in a clean clone, which runs `signoff run` on both configurations).
 `scripts/results_table.py` typed the tables out from that run's
 `build/signoff/capmon/spec/values.csv` and `build/signoff/capmon_core/spec/values.csv`. Each
 cell is the worst value at that corner (the range, for a row with two bounds), and each row
@@ -70,22 +70,22 @@ after power are the project's own budgets.
 |---|---|---|---|---|---|---|
 | function_typ | 1.142 |  |  | at least 0.9 |  | extracted capmon_core, other cells schematic |
 | function | 1.142 | 1.129 | 1.011 | at least 0.9 |  | extracted capmon_core, other cells schematic |
-| alpha | 1.134 | 1.124 | 1.004 | at least 0.9 |  | extracted capmon_core, other cells schematic |
-| alpha_stretch (stretch) | 1.134 |  |  | at least 1.2 |  | extracted capmon_core, other cells schematic |
-| linearity | 1.809 | 1.065 | 2.072 | at most 10 | % | extracted capmon_core, other cells schematic |
-| offset | 0.002925 |  |  | at most 0.3 | % | extracted capmon_core, other cells schematic |
-| offset_stretch (stretch) | 0.002925 |  |  | at most 0.1 | % | extracted capmon_core, other cells schematic |
-| offset_mismatch | -0.02338 to 0.01754 | -0.1125 to 0.1 | -0.01686 to 0.01669 | -0.5 to 0.5 | % | extracted capmon_core, other cells schematic |
-| frequency | 11.53 to 11.79 | 7.81 to 7.988 | 15.25 to 15.56 | 3 to 30 | MHz | extracted capmon_core, other cells schematic |
+| alpha | 1.138 | 1.122 | 1.006 | at least 0.9 |  | extracted capmon_core, other cells schematic |
+| alpha_stretch (stretch) | 1.138 |  |  | at least 1.2 |  | extracted capmon_core, other cells schematic |
+| linearity | 2 | 1.225 | 2.636 | at most 10 | % | extracted capmon_core, other cells schematic |
+| offset | 0.00607 |  |  | at most 0.3 | % | extracted capmon_core, other cells schematic |
+| offset_stretch (stretch) | 0.00607 |  |  | at most 0.1 | % | extracted capmon_core, other cells schematic |
+| offset_mismatch | -0.02957 to 0.02521 | -0.1413 to 0.1324 | -0.02463 to 0.0228 | -0.5 to 0.5 | % | extracted capmon_core, other cells schematic |
+| frequency | 11.53 to 11.79 | 7.814 to 7.992 | 15.25 to 15.56 | 3 to 30 | MHz | extracted capmon_core, other cells schematic |
 | startup | 2.9 | 2.419 | 1.99 | at most 4 | us | extracted capmon_core, other cells schematic |
 | stability | 0.1578 | 0.1587 | 0.2698 | at most 20 | % | extracted capmon_core, other cells schematic |
 | power | 43.2 | 44.17 | 42.76 | at most 150 | uW | extracted capmon_core, other cells schematic |
 | startup_leg | 0.2326 | 0.0004303 | 22.36 | at most 1000 | ppm | extracted capmon_core, other cells schematic |
-| subharmonic | 5.833 | 6.238 | 5.614 | at most 10 | % | extracted capmon_core, other cells schematic |
+| subharmonic | 1.47 | 7.982 | 10.09 | at most 10 | % | extracted capmon_core, other cells schematic |
 | sel_phase | 1.704 | 3.531 | 1.784 | at most 100 | ppm | extracted capmon_core, other cells schematic |
 | timestep | 4421 |  |  | at most 20 | ppm | extracted capmon_core, other cells schematic |
 | settle_function | 3.725 | 6.749 | 9.1 | at most 20 | ppm | extracted capmon_core, other cells schematic |
-| settle_offset | 0.9313 |  |  | at most 20 | ppm | extracted capmon_core, other cells schematic |
+| settle_offset | 6.001 |  |  | at most 20 | ppm | extracted capmon_core, other cells schematic |
 | nonoverlap_min | 1.012 | 1.561 | 0.7516 | at least 0.5 | ns | schematic |
 | nonoverlap_max | 1.02 | 1.579 | 0.761 | at most 2 | ns | schematic |
 | ring_gain | 0.9684 | 1 | 0.8945 | at least 0.9 |  | schematic |
@@ -95,18 +95,25 @@ after power are the project's own budgets.
 
 | Row | tt | ss_cold | ff_hot | Limit | Unit | Source |
 |---|---|---|---|---|---|---|
-| offset | 0.002606 |  |  | at most 0.3 | % | extracted core |
+| offset | 0.0076 |  |  | at most 0.3 | % | extracted core |
 | coupling | 6e-05 |  |  | at most 0.05 | % | extracted core |
 
-Rows still missed stand on `signoff/pending` with their reasons: timestep, ring_gain at
-ff_hot and ring_ripple at ss_cold (the ring block on its stand-in bias), and the drawn
-core's offset row, met at 0.0026% but judged on layout only while the clock generator that
-drives it in the testbench is still a schematic. The crossings record lists the misses at
-the crossings of the ranges.
+Rows still missed stand on `signoff/pending` with their reasons: subharmonic at ff_hot,
+where the retuned ring sat 29 ppm from 50/3 MHz and was pulled toward it, timestep,
+ring_gain at ff_hot and ring_ripple at ss_cold (the ring block on its stand-in bias), and
+the drawn core's offset row, met at 0.0076% but judged on layout only while the clock
+generator that drives it in the testbench is still a schematic. The crossings record lists
+the misses at the crossings of the ranges.
 
-That CI run took about 145 minutes for `signoff/capmon.toml` alone on 8 cores, while
-`make crossings` shared the machine for its first 90 minutes, against the aim of 60; the CPU ledger in the design
-notes gives the measured cost of the testbenches and the steps that would bring it down.
+In that run the subharmonic and time-step figures came from testbenches of their own,
+which signoff started last. The sweep across the subharmonic now runs inside the linearity
+testbench and the time-step comparison inside the function testbench at tt, with the same
+decks and settings, so the figures of those rows come from the new places from the next
+run on.
+
+That CI run took 78 minutes on 8 cores, against the aim of 60, and its last 25 minutes
+shared the machine with two testbench runs. The CPU ledger in the design notes gives the
+measured cost of each testbench and the steps that would bring it down.
 
 ## Testbenches
 
@@ -121,15 +128,13 @@ that the kit's model gives the resized unit.
 
 | Testbench | What it runs | Figures |
 |---|---|---|
-| `function` | whole macro, 1 us ramp, SEL low then high with C2 = C1 + 2%, once with the SEL edge in PH1 and once in PH2 | `alpha_select`, `overshoot_pct`, `f1_mhz`, `f2_mhz`, `settle_ppm`, `sel_phase_ppm` |
+| `function` | whole macro, 1 us ramp, SEL low then high with C2 = C1 + 2%, once with the SEL edge in PH1 and once in PH2, and at tt the PH1 run again at half the maximum step | `alpha_select`, `overshoot_pct`, `f1_mhz`, `f2_mhz`, `settle_ppm`, `sel_phase_ppm`, `timestep_ppm` (tt) |
 | `alpha` | whole macro, C2 selected at 0, +1% and -1% in one transient | `alpha` (twice), `f_mhz` (three times) |
-| `linearity` | whole macro, C2 from -2% to +2% in 0.25% steps in one transient | `alpha_spread_pct` of the 16 step alphas ln(f_k+1/f_k)/ln(C_k+1/C_k) |
+| `linearity` | whole macro, C2 from -2% to +2% in 0.25% steps in two halves; beside them the subharmonic sweep, in which the ring's loads are altered in the testbench copy so that dC/C = 0 falls on the nearest 50/N MHz, and C2 goes from -1% to +1% in 0.25% steps | `alpha_spread_pct` of the 16 step alphas ln(f_k+1/f_k)/ln(C_k+1/C_k), `subharmonic_spread_pct` of the 8 step alphas across 50/N MHz, `subharmonic_divisor` |
 | `offset` | clock generator and core with the ring's input legs as load, equal pair, SEL low then high, then C2 + 1% | `offset_pct`, `offset_signed_pct` |
 | `startup` | whole macro with a 1 or 10 us ramp and the clock starting at 0 or 5 us, then the same sample again with a fast ramp for the final frequency | `t90_us`, `f_final_mhz` |
 | `power` | whole macro, settled, 1.8 V and 27 C | `power_uw` |
 | `core` | clock generator and core | `dlni_dlnc`, `leg_ppm`, `bias_ua` |
-| `timestep` | whole macro, nominal point at 0.2 ns and 0.1 ns maximum step | `timestep_ppm` |
-| `subharmonic` | whole macro with the ring's loads altered in the testbench copy so that dC/C = 0 falls on the nearest 50/N MHz, C2 from -1% to +1% in 0.25% steps | `alpha_spread_pct`, `subharmonic_divisor` |
 | `coupling` (`signoff/capmon_core.toml`) | reads the extracted core | `coupling_pct`, each line's coupling difference in aF |
 | `clkgen`, `ring` | each block alone with a stand-in driver or bias | non-overlap, ring gain and 50 MHz ripple |
 
@@ -141,10 +146,10 @@ frequency from a second run of the same mismatch sample with a fast ramp, so a b
 sticks low after one start-up sequence fails instead of reading as settled.
 
 The simulator settings are `reltol=3e-4 chgtol=3e-16` with a 0.2 ns maximum step for the
-function, linearity, subharmonic and time-step testbenches, whose rows need 20-period
+function and linearity testbenches and the subharmonic sweep, whose rows need 20-period
 windows that repeat to some 20 ppm, chosen by the time-step study in the design notes
 (section "Simulator settings do not converge on the ring frequency"), which also hold the
-CPU ledger. The alpha testbench, the subharmonic testbench's free runs and the offset
+CPU ledger. The alpha testbench, the subharmonic sweep's two free runs and the offset
 testbench run at `reltol=1e-3`, because their limits lie far above the 10 to 130 ppm of
 window noise that it leaves, and the core-level testbenches at a 1 ns step. The start-up deck runs at
 `reltol=1e-3` and 0.5 ns, which a 10% band allows.
