@@ -139,8 +139,13 @@ def sel_pwl(vdd, edges):
 
 def run_ngspice(folder, name):
     """Run folder/name.sp in batch mode; any error in the log fails the bench."""
-    # set the kit's ngspice behaviour, as signoff does for its own decks
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    # Set the kit's ngspice behaviour, as signoff does for its own decks. Runs side by side
+    # share the folder, so the file is replaced whole, never truncated while another reads it.
+    init = folder / ".spiceinit"
+    if not init.exists() or init.read_text() != SPICEINIT:
+        scratch = folder / f".spiceinit.{name}"
+        scratch.write_text(SPICEINIT)
+        os.replace(scratch, init)
     log = folder / f"{name}.log"
     started = time.time()
 

@@ -436,6 +436,17 @@ onto the filtered rail cut the pull at 50/N MHz to a 6% spread, but a pull remai
 these ratios. Not mended yet: the next candidates are the VBP leg, the last part of the ring
 on VDD, and a second RC section for the rail.
 
+Runs side by side read a truncated .spiceinit
+---------------------------------------------
+
+In the clean-clone CI run of commit ea1c5aa the linearity testbench at tt failed: the
+subharmonic sweep's trial run logged "No compatibility mode selected", and the kit's
+nfet model then failed ngspice's parameter check (Pclm negative), so the run stopped. Four
+ngspice runs of one testbench share its folder, and each rewrote the folder's .spiceinit
+before it started, so one of them read the file while another had just truncated it. The
+harness now writes the file once, through a scratch file that replaces it whole. The same
+run took 59 minutes on 8 cores, with the subharmonic sweep at tt not run because of this.
+
 CPU ledger
 ----------
 
