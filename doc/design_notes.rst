@@ -567,8 +567,8 @@ what each saves:
    * - sweep steps settled to 20 ppm instead of 5 ppm
      - ``linearity``, each half
      - 1,720 in CI
-     - not run
-     - not run
+     - 1,160 to 1,180 at tt in CI (ea1c5aa)
+     - spread 1.81% and 2.00% (CI run of 2142995)
    * - reltol 1e-3 for the two free runs, sweep in two halves side by side, steps
        settled to 20 ppm
      - ``subharmonic``
@@ -593,9 +593,7 @@ to 3.27% at tt, and with the 20 ppm steps as well it read 4.73% at tt, 5.64% at 
 at each corner). That spread is window noise, not the circuit. The subharmonic sweep keeps
 reltol 3e-4 for the same reason, and because its spread holds the pull that it measures.
 
-The two long sweeps are now listed first in the configuration and the 91 short offset runs
-after them, so that they fill the cores at the end if signoff starts runs in the listed
-order. In which order signoff starts them was not read. Splitting the
+Splitting the
 subharmonic sweep shortens its longest chain from about 56 us of simulated time at tt to
 about 32 us.
 
@@ -645,3 +643,11 @@ further from the ratio than 29 ppm is likely. The row stands on the pending list
 pull is the one that the crossings record shows at ff with the passives high, and the
 candidates for it are the same: the VBP leg, the last part of the ring on VDD, and a second
 RC section for the rail. None was tried.
+
+The clean-clone CI run of commit b7e1464, with the subharmonic sweep inside the linearity
+testbench and the time-step comparison inside the function testbench, took 3,690 s
+(61.5 minutes) on 8 cores and printed these CPU seconds for ``signoff/capmon.toml``:
+linearity with the subharmonic sweep 13,155 (3 runs), offset 6,317 (91 runs), function
+3,847, alpha 1,399, core 359; the plain decks took start-up 2,219, power 313, ring 148 and
+clkgen 8 wall seconds, 28,060 s in all. ``signoff/capmon_core.toml`` added 62 s. The
+60-minute bound is missed by 1.5 minutes, and the three steps above remain.
