@@ -121,8 +121,10 @@ Every whole-macro testbench drives CLK and SEL through `sky130_fd_sc_hd__buf_2` 
 with 100 ps and 200 ps edges, feeds VDD through 10 Ohm, and loads OUT with
 `sky130_fd_sc_hd__buf_16` on its own supply, driving 2 pF. Frequency is the slope of a
 least-squares line through the rising crossings of the pad output over 20 ring periods,
-after the supply ramp plus 2 us of start-up and 4 us of settling (ten times the 0.4 us
-closed-loop time constant that the alpha testbench's step response shows at tt). dC/C is applied to one of C2's two units, either by
+after the supply ramp plus 3 us of start-up and 3 us of settling. After each SEL edge or
+step of C2 the testbench waits until the step's remainder is under 5 ppm of f (20 ppm in
+the sweeps), from the step response measured at each corner: 0.3 us of dead time, 88% of
+the step by 1 us, then an exponential tail of 0.26 us. dC/C is applied to one of C2's two units, either by
 resizing it in the netlist with the kit's dw or by altering its capacitance to the value
 that the kit's model gives the resized unit.
 
