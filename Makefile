@@ -20,13 +20,16 @@ test:
 gmid:
 	$(PYTHON) scripts/gmid_sweep.py
 
-# drawn core under build/layout
+# drawn core and clock generator under build/layout
 .PHONY: layout
 layout:
 	rm -f build/layout/capmon_core.gds
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/capmon_core.tcl </dev/null
 	test -s build/layout/capmon_core.gds
+	rm -f build/layout/capmon_clkgen.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/capmon_clkgen.tcl </dev/null
+	test -s build/layout/capmon_clkgen.gds
 
 # every configuration, whole
 signoff: layout

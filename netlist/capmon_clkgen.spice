@@ -55,17 +55,4 @@ xmp_out2 PH2 pre2b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 xmn_out2b PH2B pre2a VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic, edges under 200 ps into 15 fF
 xmp_out2b PH2B pre2a VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic, edges under 200 ps into 15 fF
 
-* add estimated wire loads
-cw_clkb clkb VSS 1f
-cw_gate1 gate1 VSS 1f
-cw_delay1a delay1a VSS 1f
-cw_delay1b delay1b VSS 1f
-cw_pre1a pre1a VSS 1f
-cw_pre1b pre1b VSS 1f
-cw_gate2 gate2 VSS 1f
-cw_delay2a delay2a VSS 1f
-cw_delay2b delay2b VSS 1f
-cw_pre2a pre2a VSS 1f
-cw_pre2b pre2b VSS 1f
-
 .ends capmon_clkgen

@@ -34,7 +34,11 @@ batch script that uses the PDK's device generators, and `make layout` writes
 cross-quad inside a ring of twelve dummy units. One shielded met4 lead per capacitor runs
 down the centre channel, and the two leads cross in mirror image, so T1 and T2 each
 extract to 7.98 fF. Every whole-macro testbench simulates the extracted core, with
-capacitance only. The clock generator and the ring are still schematics with estimated
+capacitance only. The clock generator is drawn the same way by `layout/capmon_clkgen.tcl`
+(`build/layout/capmon_clkgen.gds`), in one NMOS and one PMOS row with the PH1 and PH2
+halves mirrored about the input inverter. Its extraction drives the core in the offset
+testbench of `signoff/capmon_core.toml`, while the whole-macro testbenches still simulate
+its schematic, which carries no wire loads. The ring is still a schematic with estimated
 wire loads. The ring and its output inverters run from a rail of their own behind 5 kOhm of poly and
 4.2 pF of MOS decap, which keeps the clock's bounce on VDD from pulling the ring onto
 50/N MHz; only the VBP mirror leg draws from VDD directly.
@@ -100,10 +104,8 @@ after power are the project's own budgets.
 
 Rows still missed stand on `signoff/pending` with their reasons: subharmonic at ff_hot,
 where the retuned ring sat 29 ppm from 50/3 MHz and was pulled toward it, timestep,
-ring_gain at ff_hot and ring_ripple at ss_cold (the ring block on its stand-in bias), and
-the drawn core's offset row, met at 0.0076% but judged on layout only while the clock
-generator that drives it in the testbench is still a schematic. The crossings record lists
-the misses at the crossings of the ranges.
+ring_gain at ff_hot and ring_ripple at ss_cold (the ring block on its stand-in bias). The
+crossings record lists the misses at the crossings of the ranges.
 
 In that run the subharmonic and time-step figures came from testbenches of their own,
 which signoff started last. The sweep across the subharmonic now runs inside the linearity
@@ -182,7 +184,7 @@ non-zero while any figure there misses or is missing.
 | Path | Contents |
 |---|---|
 | `netlist/` | one hand-written subcircuit per block, and the top level `capmon` |
-| `layout/` | Magic script that draws `capmon_core` |
+| `layout/` | Magic scripts that draw `capmon_core` and `capmon_clkgen` |
 | `benches/` | ngspice decks and the command testbenches with their harness |
 | `capmon/` | Python package that reads wrdata files and measures frequency, alpha, overshoot, start-up time and offset |
 | `scripts/` | gm/ID sweep of the kit's devices, testbench timing report |
