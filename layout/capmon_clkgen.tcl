@@ -5,9 +5,13 @@ set gap 0.6
 set rail_width 0.35
 set track_width 0.26
 set pitch 0.5
-set first_track 3.1
+set channel_clearance 0.69
 set well_clearance 0.5
 array set track_slot {A 0 B 1 C 2 D 3 E 4}
+
+# Output stage widths, which set the row heights
+set out_n_width 1.26
+set out_p_width 3.5
 
 puts "capmon_clkgen: generating devices"
 load capmon_clkgen -force -silent
@@ -86,10 +90,12 @@ proc device {name model w l x y reach} {
 # Columns from the axis outwards: n device, p device, gate net, inner and outer nets of each
 # Widths and lengths follow the schematic. Each NAND joins its n pair through the channel.
 proc columns {h clock other} {
+    global out_n_width out_p_width
     set small {0.42 0.15}
     set wide {0.84 0.15}
-    set long {0.42 1.1}
-    set strong {2 0.15}
+    set long {0.42 0.56}
+    set out_n [list $out_n_width 0.15]
+    set out_p [list $out_p_width 0.15]
     return [list \
         xmn_nand${h}a $small xmp_nand${h}a $small $clock gate$h nand${h}_mid gate$h VDD \
         xmn_nand${h}b $small xmp_nand${h}b $small $other nand${h}_mid VSS VDD gate$h \
@@ -97,8 +103,8 @@ proc columns {h clock other} {
         xmn_delay${h}b $long xmp_delay${h}b $small delay${h}a VSS delay${h}b VDD delay${h}b \
         xmn_pre${h}a $small xmp_pre${h}a $wide delay${h}b VSS pre${h}a VDD pre${h}a \
         xmn_pre${h}b $small xmp_pre${h}b $wide pre${h}a VSS pre${h}b VDD pre${h}b \
-        xmn_out$h $wide xmp_out$h $strong pre${h}b VSS PH$h VDD PH$h \
-        xmn_out${h}b $wide xmp_out${h}b $strong pre${h}a VSS PH${h}B VDD PH${h}B]
+        xmn_out$h $out_n xmp_out$h $out_p pre${h}b VSS PH$h VDD PH$h \
+        xmn_out${h}b $out_n xmp_out${h}b $out_p pre${h}a VSS PH${h}B VDD PH${h}B]
 }
 
 # Track of each net in the channel between the rows
@@ -112,8 +118,9 @@ proc track_y {net} {
 }
 
 # Rows: VSS ring line at y 0, VDD ring line above the channel
+set first_track [expr {2 * [ring_half nfet_01v8 $out_n_width] + $channel_clearance}]
 set last_track [expr {$first_track + 4 * $pitch}]
-set tallest_p [ring_half pfet_01v8 2]
+set tallest_p [ring_half pfet_01v8 $out_p_width]
 set vdd_y [expr {$last_track + $track_width / 2.0 + $well_clearance + 0.265 + 2 * $tallest_p}]
 
 # Place one column and queue its pins
