@@ -86,20 +86,7 @@ def study(env, cells, jobs):
 def main():
     env = harness.environment()
     cells = harness.netlist_with_c2(env, 0.0, "nominal")
-    jobs = int(os.environ.get("CAPMON_JOBS", "1"))
-    if os.environ.get("CAPMON_TIMESTEP_STUDY"):
-        study(env, cells, jobs)
-        return
-
-    # run the testbench settings at the usual and at half the maximum step, side by side
-    half = f"{float(harness.MAXSTEP.rstrip('n')) / 2:g}n"
-    records = run_all(env, cells, {"usual": (harness.OPTIONS, harness.MAXSTEP),
-                                   "half_step": (harness.OPTIONS, half)}, max(jobs, 2))
-    usual, fine = records["usual"], records["half_step"]
-    harness.emit("f_usual_mhz", usual["windows"][-1] / 1e6)
-    harness.emit("f_half_step_mhz", fine["windows"][-1] / 1e6)
-    harness.emit("period_scatter_ppm", usual["scatter_ppm"])
-    harness.emit("timestep_ppm", difference_ppm(usual, fine, "windows"))
+    study(env, cells, int(os.environ.get("CAPMON_JOBS", "1")))
 
 
 if __name__ == "__main__":

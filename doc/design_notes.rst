@@ -149,6 +149,31 @@ each stage, because it now drove minimum-length gates, and the non-overlap at ff
 relative include of the netlist from a scratch folder silently picked up an old copy,
 because ngspice searches the working folder first, so corner copies use absolute paths.
 
+Drawn clock generator
+---------------------
+
+``layout/capmon_clkgen.tcl`` draws the clock generator in one NMOS and one PMOS row with the
+PH1 and PH2 halves mirrored about the input inverter. Its estimated 1 fF wire loads were
+removed from the schematic, because LVS refuses ideal elements, and that alone moved the
+schematic's non-overlap at tt from 1.01 to 0.82 ns (clkgen, ``signoff sim``). The
+extraction carries 3 to 6 fF on each inner net and about 8 fF on PH1B and PH2B, which
+roughly doubled the delay through the long devices: with L = 1.1 um the extracted block
+gave 1.69, 2.71 and 1.25 ns of largest non-overlap at tt, ss_cold and ff_hot, against
+2 ns, and its slowest output edge was 268 ps at ss_cold. The ratio of the ss_cold
+non-overlap to the ff_hot one stayed near 2.35 for every length tried (0.5, 0.55, 0.56 and
+0.7 um), so equal margins to 0.5 and 2 ns fall near 0.75 and 1.75 ns. The delay devices
+are now 0.56 um long, which gives 1.06 to 1.08 ns at tt, 1.77 ns at ss_cold and 0.75 to
+0.79 ns at ff_hot, and the output stages grew from 0.84/2 um to 1.26/3.5 um, for a
+slowest edge of 185 ps (clkgen, ``signoff sim`` at each corner on the extraction). A wider
+pre-driver PMOS slowed the rise, and a 0.64 um pre-driver NMOS made the fall the slowest
+edge, so both stayed at their sizes, and PHB now leads PH by about 100 ps at tt. The
+block draws 35.8 uW at tt against 33.0 uW before. Magic moved port labels that sat on via
+positions onto the via layer, so PH1B and PH2B are labelled mid-track. ``signoff sim``
+simulates whatever layout is built and does not run LVS, so a size change is proven only
+by ``signoff run signoff/capmon_clkgen.toml``. The short-delay fault now patches the
+netlist and the layout script together, and it is caught at ff_hot only, at 0.39 ns
+(its patched copy, ``signoff run signoff/capmon_clkgen.toml``).
+
 Ring pulled by the eighth subharmonic at ss_cold
 ------------------------------------------------
 
@@ -643,6 +668,171 @@ further from the ratio than 29 ppm is likely. The row stands on the pending list
 pull is the one that the crossings record shows at ff with the passives high, and the
 candidates for it are the same: the VBP leg, the last part of the ring on VDD, and a second
 RC section for the rail. None was tried.
+
+The ring is pulled by the simulator's time steps
+------------------------------------------------
+
+Copies of the subharmonic testbench at ff_hot (the testbench's own code driven by a scratch
+script with signoff's header and netlist for that corner, clock generator still the
+schematic) tested the candidate paths one at a time, each retuned onto 50/3 MHz like the
+testbench itself:
+
+1. The ring's filtered rail fed from an ideal source of its own, the VBP leg on VDD:
+   spread 9.51%, middle point 155 ppm apart between the halves.
+2. Both bias lines to the ring's legs through two ideal RC sections of 0.2 us, buffered, so
+   that the core's ripple reaches the legs some 4000 times weaker: spread 9.70%, halves
+   14 ppm apart.
+
+Neither moved the spread from the 10.09% of the CI run, so the per-period frequency of
+long records was examined instead. With C2 at -1%, the ring 1% under 50/3 MHz, the mean of
+every 0.25 us of the record swings by about 70 ppm with a period of 1 us, half the beat of
+the ring's third harmonic with the clock. The same swing, 50 ppm, remains with the ring
+wholly cut off from the clock: rail from an ideal source, VBP leg on that source, both
+bias lines through the ideal filters. At reltol 1e-4 it stays the same.
+
+Decks of the ring alone (ideal supply, bias lines held by ideal sources at the means of the
+macro at ff_hot, 0.680 V and 0.559 V below VDD, pad buffer into 2 pF, 12 us) then showed
+where it comes from. The 20-period means below are least-squares fits over every crossing
+after 4 us, and the line is the largest component of the per-period frequency, at twice
+the beat.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck and setting
+     - f, MHz
+     - Per-period scatter, ppm rms
+     - Line at twice the beat, ppm
+   * - ring alone, reltol 3e-4, trapezoidal, 0.2 ns
+     - 16.50487
+     - 17
+     - none
+   * - the same with a 50 MHz sine source on a resistor beside it
+     - 16.50487
+     - 17
+     - none
+   * - the same with a 50 MHz pulse source (100 ps edges) on a resistor beside it
+     - 16.51113
+     - 160
+     - 187
+   * - pulse source, reltol 1e-4
+     - 16.50759
+     - 61
+     - 63
+   * - pulse source, gear
+     - 16.50911
+     - 176
+     - 199
+   * - the extracted clock generator beside it, driven through the kit buffer by a smooth 50 MHz source
+     - 16.50389
+     - 57
+     - 67
+   * - clock generator, reltol 1e-4
+     - 16.50349
+     - 58
+     - 71
+   * - clock generator, chgtol 1e-17 or 1e-18
+     - 16.50345, 16.50344
+     - 56, 59
+     - 68, 71
+   * - clock generator, gear, 0.2 ns
+     - 16.50233
+     - 110
+     - 101
+   * - clock generator, gear, 0.1 ns
+     - 16.51049
+     - 159
+     - 182
+   * - clock generator, gear, 0.05 ns
+     - 16.66683, on 50/3 MHz
+     - 39
+     - none, locked
+   * - ring alone, 0.1 ns
+     - 16.52130
+     - 366
+     - none
+   * - ring alone, 0.05 ns
+     - 16.79133
+     - 3965
+     - none
+   * - ring alone, gear, 0.1 ns
+     - 16.51409
+     - 1
+     - none
+   * - ring alone, gear, 0.05 ns
+     - 16.71517
+     - 26
+     - none
+
+The ring shares no node with the pulse source or the clock generator except the ideal
+ground, so any swing at the beat is the simulator's: the edges beside the ring cut the
+time steps of the whole circuit, and the error of each ring period depends on where those
+cuts fall in it. With gear at 0.05 ns an electrically separate clock generator locks the
+ring onto 50/3 MHz. No setting in the table is free of the effect, and none has converged:
+from 0.2 to 0.05 ns the ring alone moves by 1.3% with gear and 1.7% with the trapezoidal
+rule, which agrees with the time-step trace below. In the whole macro a smooth bench clock
+in place of the pulse source left the swing at 80 ppm (83 ppm with the pulse), because the
+clock generator's own edges cut the steps.
+
+So the subharmonic miss at ff_hot, and the window noise of every ring figure, are set by
+the simulator at about 70 ppm, not by a coupling in the circuit that a filter could remove.
+The circuit's own coupling was not separated from it: the whole macro swings by 70 to
+83 ppm and the ring cut off from the clock by 50 ppm. The subharmonic row
+stays on the pending list. Its next step is a setting that converges on the ring (the
+time-step trace below), since a real pull can only be read once the simulated one is gone.
+
+Time-step dependence traced to the ring
+---------------------------------------
+
+Records of the ring block (stand-in bias, no clock, ``signoff sim`` run folder copied and
+rerun) and of the whole macro at tt, one change at a time, settled the question of the
+filtered rail:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - 0.2 ns
+     - 0.1 ns
+     - 0.05 ns
+     - 0.025 ns
+   * - ring block, as drawn, MHz
+     - 7.96179
+     - +574 ppm
+     - +9,260 ppm
+     - +9,630 ppm
+   * - ring block, gear
+     -
+     -
+     - +8,490 ppm
+     -
+   * - ring block, rail replaced by an ideal source at the same 1.7547 V
+     - 7.96399
+     - +579 ppm
+     - +6,120 ppm
+     -
+   * - macro, as drawn, MHz
+     - 11.65870
+     - +4,435 ppm
+     - +9,532 ppm
+     -
+   * - macro, rail replaced by an ideal source at 1.7373 V
+     - 11.66399
+     - -192 ppm
+     -
+     -
+
+In the macro, ideal copies of the rail's resistor (5,448 Ohm, the kit resistor's value at
+tt), of its decap (4.2 pF) or of both kept the jump at 0.1 ns (11.7070 to 11.7116 MHz), and
+the mean rail voltage moved by under 0.5 mV, which the ring's supply sensitivity of -0.38
+turns into under 100 ppm. bypass=0 changed nothing. So neither the kit's poly resistor nor
+the decap's gate charge is the cause. The frequency rises as the step shrinks, and at
+0.05 and 0.025 ns the ring block's records agree to 370 to 1,130 ppm, so the figures at
+0.2 ns read about 1% low. Between breakpoints the ring block's step is held at the maximum
+the whole time, so the truncation control never acts on whatever fast event inside the
+ring the 0.2 ns step does not resolve. That event has not been found. The ratio rows
+(alpha, linearity, offset) are not known to move by the same 1%, because no ratio was run
+at 0.05 ns.
 
 The clean-clone CI run of commit b7e1464, with the subharmonic sweep inside the linearity
 testbench and the time-step comparison inside the function testbench, took 3,690 s

@@ -36,9 +36,9 @@ down the centre channel, and the two leads cross in mirror image, so T1 and T2 e
 extract to 7.98 fF. Every whole-macro testbench simulates the extracted core, with
 capacitance only. The clock generator is drawn the same way by `layout/capmon_clkgen.tcl`
 (`build/layout/capmon_clkgen.gds`), in one NMOS and one PMOS row with the PH1 and PH2
-halves mirrored about the input inverter. Its extraction drives the core in the offset
-testbench of `signoff/capmon_core.toml`, while the whole-macro testbenches still simulate
-its schematic, which carries no wire loads. The ring is still a schematic with estimated
+halves mirrored about the input inverter. Every testbench of `signoff/capmon.toml` simulates its extraction, and
+`signoff/capmon_clkgen.toml` judges DRC, LVS and the non-overlap on the extracted clock
+generator alone. The ring is still a schematic with estimated
 wire loads. The ring and its output inverters run from a rail of their own behind 5 kOhm of poly and
 4.2 pF of MOS decap, which keeps the clock's bounce on VDD from pulling the ring onto
 50/N MHz; only the VBP mirror leg draws from VDD directly.
@@ -63,8 +63,8 @@ Every figure below is from ngspice with the kit's models, in the CI sign-off run
 `build/signoff/capmon/spec/values.csv` and `build/signoff/capmon_core/spec/values.csv`. Each
 cell is the worst value at that corner (the range, for a row with two bounds), and each row
 names its testbench in the configuration. The Source column says what the testbench
-simulates: the whole-macro testbenches read the extraction of the drawn core, with
-capacitance only, and the schematics of the clock generator, the ring and the kit's logic
+simulates: the whole-macro testbenches read the extractions of the drawn core and clock
+generator, with capacitance only, and the schematics of the ring and the kit's logic
 cells. offset_mismatch is the mean and 3 sigma of 30 seeded samples at each corner. Rows
 after power are the project's own budgets.
 
@@ -190,6 +190,6 @@ non-zero while any figure there misses or is missing.
 | `benches/` | ngspice decks and the command testbenches with their harness |
 | `capmon/` | Python package that reads wrdata files and measures frequency, alpha, overshoot, start-up time and offset |
 | `scripts/` | gm/ID sweep of the kit's devices, testbench timing report |
-| `signoff/` | `capmon.toml` for the macro, `capmon_core.toml` for the drawn core, their copies of the locked limits, and `pending` |
+| `signoff/` | `capmon.toml` for the macro, `capmon_core.toml` for the drawn core, `capmon_clkgen.toml` for the drawn clock generator, the copies of the locked limits, and `pending` |
 | `tests/` | pytest suite, its generated inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design review table, design notes, the crossings record and the layout picture |
