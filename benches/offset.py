@@ -83,8 +83,15 @@ def run_offset(env, cells, point):
     extra = NO_CAP_MISMATCH if point is None else NO_CAP_MISMATCH + "\n" + START_FEED.format(point=point)
 
     # select C1, then C2, then raise C2 by 1% to refer the difference
-    ends = [first_window(point, plan) + span]
-    sel_time = (int(ends[0] / harness.CLOCK_PERIOD) + 1) * harness.CLOCK_PERIOD + plan.ph1_offset
+    if point is None:
+        ends = [plan.core_first_window + span]
+        sel_time = (int(ends[0] / harness.CLOCK_PERIOD) + 1) * harness.CLOCK_PERIOD + plan.ph1_offset
+    else:
+        # Start the windows on a clock edge, as the ramp start does. A window edge 0.4 ns
+        # later, inside a switching spike, moved the nominal tt window pair by 56 ppm.
+        cycles = math.ceil(first_window(point, plan) / harness.CLOCK_PERIOD) + 2 * WINDOW_CYCLES
+        ends = [cycles * harness.CLOCK_PERIOD]
+        sel_time = ends[0] + plan.ph1_offset
     ends.append(sel_time + plan.wait + span)
     ends.append(ends[-1] + plan.settle(DCC * 1.3, GAIN_RESIDUAL) + span)
     wave = harness.simulate_core(env, "offset", cells, ends[-1] + 0.1e-6, [(sel_time, 1)],
