@@ -669,6 +669,50 @@ pull is the one that the crossings record shows at ff with the passives high, an
 candidates for it are the same: the VBP leg, the last part of the ring on VDD, and a second
 RC section for the rail. None was tried.
 
+Offset runs started at the operating point
+------------------------------------------
+
+Each offset run spent 5.5 of its 13.9 us on the core's start-up from the supply ramp. At
+the three locked corners the testbench now starts with the supplies at VDD. While ngspice
+solves the operating point, a current source from VDD into S, set to the conductance
+that the nominal run measured, stands in for the switched capacitor, and a nodeset on VBP,
+VBN and S holds the solution near the nominal one. The source is off from the first time
+step, so the transient is the circuit's own. The samples measured then started 0.45% to
+2.3% from their own current, and their slowest tails had time constants of 0.37, 0.33 and
+0.40 us at tt, ss_cold and ff_hot, with remainders of up to 1531, 173 and 2926 ppm 1 us
+after the start. The first window waits until twice that remainder has fallen to 5 ppm
+and starts on a clock edge: 3.4, 2.4 and 3.8 us instead of 6.5 us. A run whose first two
+windows differ by more than 200 ppm, which a start off the operating point gives, is
+repeated from the ramp, and so is every run at a corner outside the table.
+
+The first tries failed as follows (copies of the offset deck, ``taskset`` on two cores):
+
+1. ``.ic`` at the nominal cycle means started the nominal run 2,200 ppm off, because at
+   time zero S sits 0.55 mV above its mean. Values taken on the clock edge brought it to
+   46 ppm.
+2. ``.ic`` cannot serve the samples: transistor mismatch moves the bias current by -12% to
+   +7%, so samples held at the nominal values started 4% to 6.5% off and needed 3.6 us.
+3. Holding S alone let the solver find a 4.9 uA operating point, and the source without
+   the nodeset put sample 3 at tt on a 6 uA one with VBN at 1.25 V.
+4. signoff passes the capacitance corner "typ" at tt, not "nom", so the first tt run fell
+   back to the ramp without saying so. The testbench now prints why it starts from the
+   ramp.
+5. A drift guard of 20 ppm tripped on sample 1 at tt (39.5 ppm, reltol 1e-3 alone moves
+   single samples by up to 40 ppm) and doubled its cost, so the guard is 200 ppm.
+6. A first window that began 0.4 ns after a clock edge, inside a switching spike, moved
+   the nominal window pair at tt by 56 ppm.
+
+With 31 runs at each corner (``signoff sim signoff/capmon.toml offset``, two cores),
+offset_mismatch read -0.0275 to 0.0206% at tt and -0.1373 to 0.1260% at ss_cold, against
+-0.0296 to 0.0252% and -0.141 to 0.132% from the ramp, settle_offset 3.7 ppm at tt, and the
+runs took 52 to 57 CPU s at tt instead of 61, and 51 instead of 75 at ss_cold. The early
+microseconds of a ramp run, at low supply, were cheap, so the saving is smaller than the
+share of the record: about 1,100 of the 6,317 CPU s that the offset runs took in CI, an
+estimate. At reltol 1e-3 the settled bias current still steps by 50 to 170 ppm at
+clock-cycle counts that do not depend on the start (sample 6 at tt, 5.5 us after the
+clock starts), and changing only the maximum step from 1 ns to 0.999 ns moved the offsets
+of six tt samples by 0.0057% rms, so the start moves the figure within its own noise.
+
 The ring is pulled by the simulator's time steps
 ------------------------------------------------
 
@@ -777,9 +821,16 @@ clock generator's own edges cut the steps.
 So the subharmonic miss at ff_hot, and the window noise of every ring figure, are set by
 the simulator at about 70 ppm, not by a coupling in the circuit that a filter could remove.
 The circuit's own coupling was not separated from it: the whole macro swings by 70 to
-83 ppm and the ring cut off from the clock by 50 ppm. The subharmonic row
-stays on the pending list. Its next step is a setting that converges on the ring (the
-time-step trace below), since a real pull can only be read once the simulated one is gone.
+83 ppm and the ring cut off from the clock by 50 ppm.
+
+With the drawn clock generator's extraction in the macro, the same testbench code on the
+same header and netlist as signoff gives a spread of 3.02% at tt (50/4 MHz, halves 36 ppm
+apart), 9.41% at ss_cold (50/6 MHz, 148 ppm apart) and 9.58% at ff_hot (50/3 MHz, 125 ppm
+apart), so the row reads as met at every corner, and it left the pending list. The step
+alphas beside the middle point still differ by about 10%, and the halves still disagree
+by more than 100 ppm, so the margin at ss_cold and ff_hot lies within the simulated swing,
+and a setting that converges on the ring (the time-step trace below) is still needed
+before a real pull can be read.
 
 Time-step dependence traced to the ring
 ---------------------------------------

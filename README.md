@@ -102,9 +102,11 @@ after power are the project's own budgets.
 | offset | 0.0076 |  |  | at most 0.3 | % | extracted core |
 | coupling | 6e-05 |  |  | at most 0.05 | % | extracted core |
 
-Rows still missed stand on `signoff/pending` with their reasons: subharmonic at ff_hot,
-where the retuned ring sat 29 ppm from 50/3 MHz and was pulled toward it, timestep,
-ring_gain at ff_hot and ring_ripple at ss_cold (the ring block on its stand-in bias). The
+Rows still missed stand on `signoff/pending` with their reasons: timestep, ring_gain at
+ff_hot and ring_ripple at ss_cold (the ring block on its stand-in bias). The subharmonic
+row reads as met with the drawn clock generator, but its margin at ss_cold and ff_hot lies
+within a swing of about 70 ppm that the simulator's time steps put on the ring, as the
+design notes show. The
 crossings record lists the misses at the crossings of the ranges.
 
 In that run the subharmonic and time-step figures came from testbenches of their own,
