@@ -48,6 +48,10 @@ OPERATING_POINTS = {
 START_FEED = """bstart vdd xcore.s i = {point.conductance:.5g} * (v(vdd) - v(xcore.s)) * (time > 0 ? 0 : 1)
 .nodeset v(vbp)={point.vbp} v(vbn)={point.vbn} v(xcore.s)={point.s}"""
 REMAINDER_TIME = 1e-6
+# The equal pair's SEL edge kicks the bias current by about 0.4% with the drawn clock
+# generator, and its tail outlasts the wait for a 2% step: 1 us more left 21.7 ppm between
+# the window halves at tt, and 2 us more 11.4 ppm.
+SEL_TAIL = 2.0e-6
 # twice the largest remainder seen, for samples beyond those measured
 REMAINDER_MARGIN = 2
 # A start that went wrong, such as a solution off the operating point, drifts by 1000 ppm
@@ -92,7 +96,7 @@ def run_offset(env, cells, point):
         cycles = math.ceil(first_window(point, plan) / harness.CLOCK_PERIOD) + 2 * WINDOW_CYCLES
         ends = [cycles * harness.CLOCK_PERIOD]
         sel_time = ends[0] + plan.ph1_offset
-    ends.append(sel_time + plan.wait + span)
+    ends.append(sel_time + plan.wait + SEL_TAIL + span)
     ends.append(ends[-1] + plan.settle(DCC * 1.3, GAIN_RESIDUAL) + span)
     wave = harness.simulate_core(env, "offset", cells, ends[-1] + 0.1e-6, [(sel_time, 1)],
                                  [(ends[1], 1 + harness.C2_UNITS * DCC)], extra=extra, save=SAVE,

@@ -713,6 +713,17 @@ clock-cycle counts that do not depend on the start (sample 6 at tt, 5.5 us after
 clock starts), and changing only the maximum step from 1 ns to 0.999 ns moved the offsets
 of six tt samples by 0.0057% rms, so the start moves the figure within its own noise.
 
+Offset settling after SEL with the drawn clock generator
+--------------------------------------------------------
+
+The CI run of commit 4e5fd13 read settle_offset at 26.4 ppm at tt against 20, a row met
+before. The same run started from the supply ramp gave 30.1 ppm (offset, ``signoff sim
+--samples 0`` with the operating-point table disabled in a copy), so the start was not the
+cause. With the drawn clock generator's sharper phases, the equal pair's SEL edge kicks
+the bias current by about 0.4%, and its tail halves only every 0.5 us, so the wait sized
+for a 2% step of f left the two halves of the C2 window apart. Waiting 1 us longer left
+21.7 ppm and 2 us longer 11.4 ppm, and the testbench now waits the 2 us.
+
 The ring is pulled by the simulator's time steps
 ------------------------------------------------
 
@@ -892,3 +903,16 @@ linearity with the subharmonic sweep 13,155 (3 runs), offset 6,317 (91 runs), fu
 3,847, alpha 1,399, core 359; the plain decks took start-up 2,219, power 313, ring 148 and
 clkgen 8 wall seconds, 28,060 s in all. ``signoff/capmon_core.toml`` added 62 s. The
 60-minute bound is missed by 1.5 minutes, and the three steps above remain.
+
+The clean-clone CI run of commit 4e5fd13, the first with the clock generator's extraction
+in every whole-macro testbench and the offset runs started at their operating point, took
+75 minutes and printed these CPU seconds for ``signoff/capmon.toml``: linearity with the
+subharmonic sweep 15,967 (3 runs), offset 6,263 (91 runs), function 5,155, alpha 1,905,
+core 479; the plain decks took start-up 2,881, power 452, ring 201 and clkgen 10 wall
+seconds, 33,717 s in all. The extraction adds 95 wiring capacitors and raised the CPU of
+the whole-macro testbenches by 20 to 35%, and the operating-point start took the offset
+runs from 6,317 to only 6,263 s, well under the 1,100 s estimated from the runs on two
+cores. The 2 us that the offset runs now wait after SEL (below) add an estimated 1,100
+CPU s. The steps that remain are the restarts from a settled record and the windows sized
+from the measured frequency, and the simulator setting that converges on the ring will
+change every figure of this ledger.

@@ -10,7 +10,7 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 
 
 def deck_cells(deck):
-    """Subcircuits that a deck's instance lines name; the top cell capmon holds capmon_core."""
+    """Subcircuits that a deck's instance lines name; the top cell capmon holds the three blocks."""
     if not deck:
         return None
     found = set()
@@ -19,19 +19,20 @@ def deck_cells(deck):
         if line[:1].lower() == "x" and len(words) > 1:
             found.add(words[-1])
     if "capmon" in found:
-        found.add("capmon_core")
+        found |= {"capmon_core", "capmon_clkgen", "capmon_ring"}
     return sorted(found)
 
 
 def source(spec, cells, drawn):
     """Whether a row's testbench simulates a drawn cell's extraction or schematics only."""
     bench = spec.get("figure", "").partition(".")[0]
-    if "library" in drawn:
-        return "extracted core"
     # a testbench without a cell list reads every cell
     listed = cells.get(bench)
     used = sorted(drawn) if not listed else [cell for cell in listed if cell in drawn]
-    return f"extracted {', '.join(used)}, other cells schematic" if used else "schematic"
+    if not used:
+        return "schematic"
+    rest = ", other cells schematic" if not listed or len(used) < len(listed) else ""
+    return f"extracted {', '.join(used)}{rest}"
 
 
 def main():
@@ -40,14 +41,18 @@ def main():
     config = Path(sys.argv[1])
     rows, cells, drawn = {}, {}, set()
     for path in (config.parent / f"{config.stem}.limits.toml", config):
+        # a configuration of the project's own has no locked limits file
+        if not path.exists():
+            continue
         text = tomllib.loads(path.read_text())
         for spec in text.get("spec", []):
             rows[spec["name"]] = spec
         for bench in text.get("bench", []):
             cells[bench["name"]] = bench.get("cell") or deck_cells(bench.get("deck"))
         drawn |= {cell["name"] for cell in text.get("cell", []) if cell.get("layout")}
-        if text.get("library", {}).get("layout"):
-            drawn.add("library")
+        library = text.get("library", {})
+        if library.get("layout"):
+            drawn |= set(library.get("cells", []))
     values = {}
     with open(sys.argv[2], newline="") as handle:
         for record in csv.DictReader(handle):

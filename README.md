@@ -58,40 +58,44 @@ wire loads. The ring and its output inverters run from a rail of their own behin
 ## Results
 
 Every figure below is from ngspice with the kit's models, in the CI sign-off run of commit
-2142995 (`.ci/run` in a clean clone, which runs `signoff run` on both configurations).
-`scripts/results_table.py` typed the tables out from that run's
-`build/signoff/capmon/spec/values.csv` and `build/signoff/capmon_core/spec/values.csv`. Each
-cell is the worst value at that corner (the range, for a row with two bounds), and each row
-names its testbench in the configuration. The Source column says what the testbench
-simulates: the whole-macro testbenches read the extractions of the drawn core and clock
-generator, with capacitance only, and the schematics of the ring and the kit's logic
-cells. offset_mismatch is the mean and 3 sigma of 30 seeded samples at each corner. Rows
-after power are the project's own budgets.
+4e5fd13 (`.ci/run` in a clean clone, which runs `signoff run` on the three configurations).
+`scripts/results_table.py` typed the tables out from that run's `values.csv` of each
+configuration. Each cell is the worst value at that corner (the range, for a row with two
+bounds), and each row names its testbench in the configuration. The Source column says
+what the testbench simulates: the whole-macro testbenches read the extractions of the drawn
+core and clock generator, with capacitance only, and the schematics of the ring and the
+kit's logic cells. offset_mismatch is the mean and 3 sigma of 30 seeded samples at each
+corner. Rows after power are the project's own budgets.
+
+That run failed on settle_offset, 26.4 ppm at tt: with the drawn clock generator the equal
+pair's SEL edge kicks the bias current by about 0.4%, and its tail outlasted the wait. The
+offset testbench now waits 2 us longer after SEL, which gave 11.4 ppm at tt (offset,
+`signoff sim --samples 0`), so the offset rows of this table come from the shorter wait.
 
 `signoff/capmon.toml`:
 
 | Row | tt | ss_cold | ff_hot | Limit | Unit | Source |
 |---|---|---|---|---|---|---|
-| function_typ | 1.142 |  |  | at least 0.9 |  | extracted capmon_core, other cells schematic |
-| function | 1.142 | 1.129 | 1.011 | at least 0.9 |  | extracted capmon_core, other cells schematic |
-| alpha | 1.138 | 1.122 | 1.006 | at least 0.9 |  | extracted capmon_core, other cells schematic |
-| alpha_stretch (stretch) | 1.138 |  |  | at least 1.2 |  | extracted capmon_core, other cells schematic |
-| linearity | 2 | 1.225 | 2.636 | at most 10 | % | extracted capmon_core, other cells schematic |
-| offset | 0.00607 |  |  | at most 0.3 | % | extracted capmon_core, other cells schematic |
-| offset_stretch (stretch) | 0.00607 |  |  | at most 0.1 | % | extracted capmon_core, other cells schematic |
-| offset_mismatch | -0.02957 to 0.02521 | -0.1413 to 0.1324 | -0.02463 to 0.0228 | -0.5 to 0.5 | % | extracted capmon_core, other cells schematic |
-| frequency | 11.53 to 11.79 | 7.814 to 7.992 | 15.25 to 15.56 | 3 to 30 | MHz | extracted capmon_core, other cells schematic |
-| startup | 2.9 | 2.419 | 1.99 | at most 4 | us | extracted capmon_core, other cells schematic |
-| stability | 0.1578 | 0.1587 | 0.2698 | at most 20 | % | extracted capmon_core, other cells schematic |
-| power | 43.2 | 44.17 | 42.76 | at most 150 | uW | extracted capmon_core, other cells schematic |
-| startup_leg | 0.2326 | 0.0004303 | 22.36 | at most 1000 | ppm | extracted capmon_core, other cells schematic |
-| subharmonic | 1.47 | 7.982 | 10.09 | at most 10 | % | extracted capmon_core, other cells schematic |
-| sel_phase | 1.704 | 3.531 | 1.784 | at most 100 | ppm | extracted capmon_core, other cells schematic |
-| timestep | 4421 |  |  | at most 20 | ppm | extracted capmon_core, other cells schematic |
-| settle_function | 3.725 | 6.749 | 9.1 | at most 20 | ppm | extracted capmon_core, other cells schematic |
-| settle_offset | 6.001 |  |  | at most 20 | ppm | extracted capmon_core, other cells schematic |
-| nonoverlap_min | 1.012 | 1.561 | 0.7516 | at least 0.5 | ns | schematic |
-| nonoverlap_max | 1.02 | 1.579 | 0.761 | at most 2 | ns | schematic |
+| function_typ | 1.142 |  |  | at least 0.9 |  | extracted capmon_core, capmon_clkgen, other cells schematic |
+| function | 1.142 | 1.122 | 1.012 | at least 0.9 |  | extracted capmon_core, capmon_clkgen, other cells schematic |
+| alpha | 1.128 | 1.124 | 1.001 | at least 0.9 |  | extracted capmon_core, capmon_clkgen, other cells schematic |
+| alpha_stretch (stretch) | 1.128 |  |  | at least 1.2 |  | extracted capmon_core, capmon_clkgen, other cells schematic |
+| linearity | 2.031 | 1.174 | 2.488 | at most 10 | % | extracted capmon_core, capmon_clkgen, other cells schematic |
+| offset | 0.001494 |  |  | at most 0.3 | % | extracted capmon_core, capmon_clkgen, other cells schematic |
+| offset_stretch (stretch) | 0.001494 |  |  | at most 0.1 | % | extracted capmon_core, capmon_clkgen, other cells schematic |
+| offset_mismatch | -0.08752 to 0.07533 | -0.1473 to 0.1324 | -0.02456 to 0.02484 | -0.5 to 0.5 | % | extracted capmon_core, capmon_clkgen, other cells schematic |
+| frequency | 11.52 to 11.79 | 7.796 to 7.975 | 15.25 to 15.56 | 3 to 30 | MHz | extracted capmon_core, capmon_clkgen, other cells schematic |
+| startup | 2.808 | 2.431 | 1.919 | at most 4 | us | extracted capmon_clkgen, capmon_core, other cells schematic |
+| stability | 0.2075 | 0.2476 | 0.2814 | at most 20 | % | extracted capmon_core, capmon_clkgen, other cells schematic |
+| power | 56.98 | 58.2 | 56.69 | at most 150 | uW | extracted capmon_clkgen, capmon_core, other cells schematic |
+| startup_leg | 0.2327 | 0.0004311 | 22.35 | at most 1000 | ppm | extracted capmon_core, capmon_clkgen, other cells schematic |
+| subharmonic | 3.02 | 9.407 | 9.581 | at most 10 | % | extracted capmon_core, capmon_clkgen, other cells schematic |
+| sel_phase | 1.01 | 12.95 | 1.838 | at most 100 | ppm | extracted capmon_core, capmon_clkgen, other cells schematic |
+| timestep | 4556 |  |  | at most 20 | ppm | extracted capmon_core, capmon_clkgen, other cells schematic |
+| settle_function | 5.229 | 13.32 | 5.076 | at most 20 | ppm | extracted capmon_core, capmon_clkgen, other cells schematic |
+| settle_offset | 26.39 |  |  | at most 20 | ppm | extracted capmon_core, capmon_clkgen, other cells schematic |
+| nonoverlap_min | 1.057 | 1.768 | 0.7531 | at least 0.5 | ns | extracted capmon_clkgen, other cells schematic |
+| nonoverlap_max | 1.083 | 1.774 | 0.7874 | at most 2 | ns | extracted capmon_clkgen, other cells schematic |
 | ring_gain | 0.9684 | 1 | 0.8945 | at least 0.9 |  | schematic |
 | ring_ripple | 2.46e-05 | 0.002599 | 8.422e-05 | at most 0.0001 |  | schematic |
 
@@ -99,25 +103,26 @@ after power are the project's own budgets.
 
 | Row | tt | ss_cold | ff_hot | Limit | Unit | Source |
 |---|---|---|---|---|---|---|
-| offset | 0.0076 |  |  | at most 0.3 | % | extracted core |
-| coupling | 6e-05 |  |  | at most 0.05 | % | extracted core |
+| offset | 0.01449 |  |  | at most 0.3 | % | extracted capmon_core, capmon_clkgen, other cells schematic |
+| coupling | 6e-05 |  |  | at most 0.05 | % | extracted capmon_core |
+
+`signoff/capmon_clkgen.toml` (the drawn clock generator alone):
+
+| Row | tt | ss_cold | ff_hot | Limit | Unit | Source |
+|---|---|---|---|---|---|---|
+| nonoverlap_min | 1.057 | 1.768 | 0.753 | at least 0.5 | ns | extracted capmon_clkgen, other cells schematic |
+| nonoverlap_max | 1.083 | 1.774 | 0.7876 | at most 2 | ns | extracted capmon_clkgen, other cells schematic |
 
 Rows still missed stand on `signoff/pending` with their reasons: timestep, ring_gain at
 ff_hot and ring_ripple at ss_cold (the ring block on its stand-in bias). The subharmonic
-row reads as met with the drawn clock generator, but its margin at ss_cold and ff_hot lies
-within a swing of about 70 ppm that the simulator's time steps put on the ring, as the
-design notes show. The
-crossings record lists the misses at the crossings of the ranges.
+row reads as met, but its margin at ss_cold and ff_hot lies within a swing of about 70 ppm
+that the simulator's time steps put on the ring, as the design notes show. The crossings
+record lists the misses at the crossings of the ranges.
 
-In that run the subharmonic and time-step figures came from testbenches of their own,
-which signoff started last. The sweep across the subharmonic now runs inside the linearity
-testbench and the time-step comparison inside the function testbench at tt, with the same
-decks and settings, so the figures of those rows come from the new places from the next
-run on.
-
-That CI run took 78 minutes on 8 cores, against the aim of 60, and its last 25 minutes
-shared the machine with two testbench runs. The CPU ledger in the design notes gives the
-measured cost of each testbench and the steps that would bring it down.
+The run took 75 minutes on 8 cores, against the aim of 60, and 33,700 CPU s for
+`signoff/capmon.toml` against 28,060 s before the clock generator's extraction went in.
+The CPU ledger in the design notes gives the measured cost of each testbench and the steps
+that would bring it down.
 
 ## Testbenches
 
