@@ -722,7 +722,12 @@ before. The same run started from the supply ramp gave 30.1 ppm (offset, ``signo
 cause. With the drawn clock generator's sharper phases, the equal pair's SEL edge kicks
 the bias current by about 0.4%, and its tail halves only every 0.5 us, so the wait sized
 for a 2% step of f left the two halves of the C2 window apart. Waiting 1 us longer left
-21.7 ppm and 2 us longer 11.4 ppm, and the testbench now waits the 2 us.
+21.7 ppm and 2 us longer 11.4 ppm, and the testbench now waits the 2 us. With it,
+``signoff sim signoff/capmon.toml offset`` at each corner read offset_mismatch from -0.074
+to 0.064% at tt, -0.145 to 0.126% at ss_cold and -0.023 to 0.023% at ff_hot, and
+settle_offset 11.4 ppm at tt. The row binds at tt only; at ss_cold and ff_hot the nominal
+runs read 26.3 and 20.2 ppm, so the tail there is slower still, and the window there
+holds that much of it.
 
 The ring is pulled by the simulator's time steps
 ------------------------------------------------
@@ -837,7 +842,8 @@ The circuit's own coupling was not separated from it: the whole macro swings by 
 With the drawn clock generator's extraction in the macro, the same testbench code on the
 same header and netlist as signoff gives a spread of 3.02% at tt (50/4 MHz, halves 36 ppm
 apart), 9.41% at ss_cold (50/6 MHz, 148 ppm apart) and 9.58% at ff_hot (50/3 MHz, 125 ppm
-apart), so the row reads as met at every corner, and it left the pending list. The step
+apart), so the row reads as met at every corner, and it left the pending list. The CI
+run of commit 4e5fd13 read the same three figures. The step
 alphas beside the middle point still differ by about 10%, and the halves still disagree
 by more than 100 ppm, so the margin at ss_cold and ff_hot lies within the simulated swing,
 and a setting that converges on the ring (the time-step trace below) is still needed
