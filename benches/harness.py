@@ -215,9 +215,9 @@ CORE_DECK = """* capmon core {name} testbench
 .include {netlist}
 {extra}
 * supply through a small series resistance
-vsup sup 0 {supply}
+vsup sup 0 pwl(0 0 {ramp} {vdd})
 rsup sup vdd {rsup}
-vdrv drv 0 {supply}
+vdrv drv 0 pwl(0 0 {ramp} {vdd})
 
 * clock and select through kit buffers
 vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 9.9n 20n)
@@ -253,20 +253,18 @@ wrdata {wave} i(vcopy) {save}
 
 
 def simulate_core(env, name, netlist, tstop, sel_edges=(), alters=(), extra="", save="",
-                  options=OPTIONS, ramp=True):
+                  options=OPTIONS):
     """Write and run one transient of the clock generator and core, return its waveforms.
 
-    The bias current is i(vcopy), the drain current of a copy of MN2. Without ramp the
-    supplies stand at VDD from time zero.
+    The bias current is i(vcopy), the drain current of a copy of MN2.
     """
     folder = env["dir"]
     wave = folder / f"{name}.dat"
     vdd = env["vdd"]
     element = c2_alter_target(netlist, BENCH_CORE) if alters else ""
     run = run_lines(tstop, CORE_MAXSTEP, alters, element)
-    supply = f"pwl(0 0 1e-6 {vdd})" if ramp else f"{vdd}"
     (folder / f"{name}.sp").write_text(CORE_DECK.format(
-        name=name, header=env["header"], netlist=netlist, extra=extra, supply=supply, vdd=vdd,
+        name=name, header=env["header"], netlist=netlist, extra=extra, ramp="1e-6", vdd=vdd,
         rsup=SUPPLY_RESISTANCE, sel_pwl=sel_pwl(vdd, sel_edges), options=options, save=save,
         run=run, wave=wave.name))
     run_ngspice(folder, name)

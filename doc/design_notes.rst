@@ -669,65 +669,39 @@ pull is the one that the crossings record shows at ff with the passives high, an
 candidates for it are the same: the VBP leg, the last part of the ring on VDD, and a second
 RC section for the rail. None was tried.
 
-Offset runs started at the operating point
-------------------------------------------
+Offset runs started at the operating point, then removed
+--------------------------------------------------------
 
-Each offset run spent 5.5 of its 13.9 us on the core's start-up from the supply ramp. At
-the three locked corners the testbench now starts with the supplies at VDD. While ngspice
-solves the operating point, a current source from VDD into S, set to the conductance
-that the nominal run measured, stands in for the switched capacitor, and a nodeset on VBP,
-VBN and S holds the solution near the nominal one. The source is off from the first time
-step, so the transient is the circuit's own. The samples measured then started 0.45% to
-2.3% from their own current, and their slowest tails had time constants of 0.37, 0.33 and
-0.40 us at tt, ss_cold and ff_hot, with remainders of up to 1531, 173 and 2926 ppm 1 us
-after the start. The first window waits until twice that remainder has fallen to 5 ppm
-and starts on a clock edge: 3.4, 2.4 and 3.8 us instead of 6.5 us. A run whose first two
-windows differ by more than 200 ppm, which a start off the operating point gives, is
-repeated from the ramp, and so is every run at a corner outside the table.
+Each offset run spends 5.5 of its 13.9 us on the core's start-up from the supply ramp. For
+commit 4e5fd13 the testbench started at the three locked corners with the supplies at VDD,
+with a current source that stood in for the switched capacitor only while ngspice solved
+the operating point, a nodeset from the nominal run, a table of operating points and tail
+time constants for each corner, and a fall-back to the ramp for runs that drifted. Copies
+of the deck on two cores had shown 52 to 57 CPU s a run at tt instead of 61, and an
+estimated 1,100 CPU s saved in CI. On the way, ``.ic`` at the nominal values proved unfit,
+because transistor mismatch moves the samples' bias current by -12% to +7%, and without
+the nodeset one sample at tt settled on a 6 uA solution with VBN at 1.25 V.
 
-The first tries failed as follows (copies of the offset deck, ``taskset`` on two cores):
-
-1. ``.ic`` at the nominal cycle means started the nominal run 2,200 ppm off, because at
-   time zero S sits 0.55 mV above its mean. Values taken on the clock edge brought it to
-   46 ppm.
-2. ``.ic`` cannot serve the samples: transistor mismatch moves the bias current by -12% to
-   +7%, so samples held at the nominal values started 4% to 6.5% off and needed 3.6 us.
-3. Holding S alone let the solver find a 4.9 uA operating point, and the source without
-   the nodeset put sample 3 at tt on a 6 uA one with VBN at 1.25 V.
-4. signoff passes the capacitance corner "typ" at tt, not "nom", so the first tt run fell
-   back to the ramp without saying so. The testbench now prints why it starts from the
-   ramp.
-5. A drift guard of 20 ppm tripped on sample 1 at tt (39.5 ppm, reltol 1e-3 alone moves
-   single samples by up to 40 ppm) and doubled its cost, so the guard is 200 ppm.
-6. A first window that began 0.4 ns after a clock edge, inside a switching spike, moved
-   the nominal window pair at tt by 56 ppm.
-
-With 31 runs at each corner (``signoff sim signoff/capmon.toml offset``, two cores),
-offset_mismatch read -0.0275 to 0.0206% at tt and -0.1373 to 0.1260% at ss_cold, against
--0.0296 to 0.0252% and -0.141 to 0.132% from the ramp, settle_offset 3.7 ppm at tt, and the
-runs took 52 to 57 CPU s at tt instead of 61, and 51 instead of 75 at ss_cold. The early
-microseconds of a ramp run, at low supply, were cheap, so the saving is smaller than the
-share of the record: about 1,100 of the 6,317 CPU s that the offset runs took in CI, an
-estimate. At reltol 1e-3 the settled bias current still steps by 50 to 170 ppm at
-clock-cycle counts that do not depend on the start (sample 6 at tt, 5.5 us after the
-clock starts), and changing only the maximum step from 1 ns to 0.999 ns moved the offsets
-of six tt samples by 0.0057% rms, so the start moves the figure within its own noise.
+The CI run of 4e5fd13 then took 6,263 CPU s for the 91 offset runs against 6,317 before,
+because the early microseconds of a ramp run, at low supply, are cheap. A table of
+per-corner constants, a stand-in source and a second code path were not worth 54 s, so
+the testbench starts from the ramp again.
 
 Offset settling after SEL with the drawn clock generator
 --------------------------------------------------------
 
 The CI run of commit 4e5fd13 read settle_offset at 26.4 ppm at tt against 20, a row met
 before. The same run started from the supply ramp gave 30.1 ppm (offset, ``signoff sim
---samples 0`` with the operating-point table disabled in a copy), so the start was not the
+--samples 0`` with the operating-point start disabled in a copy), so the start was not the
 cause. With the drawn clock generator's sharper phases, the equal pair's SEL edge kicks
 the bias current by about 0.4%, and its tail halves only every 0.5 us, so the wait sized
 for a 2% step of f left the two halves of the C2 window apart. Waiting 1 us longer left
-21.7 ppm and 2 us longer 11.4 ppm, and the testbench now waits the 2 us. With it,
-``signoff sim signoff/capmon.toml offset`` at each corner read offset_mismatch from -0.074
-to 0.064% at tt, -0.145 to 0.126% at ss_cold and -0.023 to 0.023% at ff_hot, and
-settle_offset 11.4 ppm at tt. The row binds at tt only; at ss_cold and ff_hot the nominal
-runs read 26.3 and 20.2 ppm, so the tail there is slower still, and the window there
-holds that much of it.
+21.7 ppm and 2 us longer 11.4 ppm, and the testbench now waits the 2 us. With the
+operating-point start, ``signoff sim signoff/capmon.toml offset`` at each corner read
+offset_mismatch from -0.074 to 0.064% at tt, -0.145 to 0.126% at ss_cold and -0.023 to
+0.023% at ff_hot, and the nominal runs' settle 11.4, 26.3 and 20.2 ppm (the row binds at
+tt only). Back on the ramp start, the nominal run at tt reads 4.8 ppm and 0.00093% of
+offset (``signoff sim --samples 0``); the samples were not rerun on it.
 
 The ring is pulled by the simulator's time steps
 ------------------------------------------------
@@ -917,8 +891,7 @@ subharmonic sweep 15,967 (3 runs), offset 6,263 (91 runs), function 5,155, alpha
 core 479; the plain decks took start-up 2,881, power 452, ring 201 and clkgen 10 wall
 seconds, 33,717 s in all. The extraction adds 95 wiring capacitors and raised the CPU of
 the whole-macro testbenches by 20 to 35%, and the operating-point start took the offset
-runs from 6,317 to only 6,263 s, well under the 1,100 s estimated from the runs on two
-cores. The 2 us that the offset runs now wait after SEL (below) add an estimated 1,100
-CPU s. The steps that remain are the restarts from a settled record and the windows sized
+runs from 6,317 to only 6,263 s, so it was removed again (below). The 2 us that the offset
+runs now wait after SEL (below) add an estimated 900 CPU s. The steps that remain are the restarts from a settled record and the windows sized
 from the measured frequency, and the simulator setting that converges on the ring will
 change every figure of this ledger.

@@ -69,8 +69,10 @@ corner. Rows after power are the project's own budgets.
 
 That run failed on settle_offset, 26.4 ppm at tt: with the drawn clock generator the equal
 pair's SEL edge kicks the bias current by about 0.4%, and its tail outlasted the wait. The
-offset testbench now waits 2 us longer after SEL, which gave 11.4 ppm at tt (offset,
-`signoff sim --samples 0`), so the offset rows of this table come from the shorter wait.
+offset testbench now starts from the supply ramp again and waits 2 us longer after SEL,
+which gave 4.8 ppm at tt (offset, `signoff sim --samples 0`, extracted core and clock
+generator), so the offset rows of this table come from the shorter wait and the
+operating-point start that was removed.
 
 `signoff/capmon.toml`:
 
@@ -152,11 +154,8 @@ that the kit's model gives the resized unit.
 The offset testbench reads the bias current through a copy of MN2 instead of the ring
 frequency. The ring scales C1's and C2's current by the same transfer, so the current
 difference referred through the core's own dlnI/dlnC equals (df/f)/alpha, and each of its
-93 runs costs a quarter of a whole-macro run. At the three corners each run starts at the
-core's operating point: while ngspice solves it, a current source set from the nominal run
-stands in for the switched capacitor, and it is off from the first time step. The first
-window waits for the start's measured tail, and the C2 window waits 2 us more than a 2%
-step of f needs, because the equal pair's SEL edge kicks the bias current by about 0.4%. The start-up testbench takes its final
+93 runs costs a quarter of a whole-macro run. Its C2 window waits 2 us more than a 2% step
+of f needs, because the equal pair's SEL edge kicks the bias current by about 0.4%. The start-up testbench takes its final
 frequency from a second run of the same mismatch sample with a fast ramp, so a bias that
 sticks low after one start-up sequence fails instead of reading as settled.
 
