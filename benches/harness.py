@@ -1,5 +1,6 @@
 # Whole-macro testbench harness
 
+import fcntl
 import math
 import os
 import subprocess
@@ -137,7 +138,47 @@ def sel_pwl(vdd, edges):
     return " ".join(points)
 
 
-def run_ngspice(folder, name):
+# A run waits until fewer ngspice processes run on the machine than it has cores, because
+# runs that share a core each take up to twice the CPU. The count is taken and the run
+# started under a lock, so that testbenches running side by side never start together.
+CORES = len(os.sched_getaffinity(0))
+GATE = ROOT / "build" / "ngspice.gate"
+
+
+def ngspice_count():
+    """Number of ngspice processes running on the machine."""
+    count = 0
+    for entry in Path("/proc").iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            if (entry / "comm").read_text().strip() == "ngspice":
+                count += 1
+        except OSError:
+            continue
+    return count
+
+
+def start_gated(arguments, pause, **options):
+    """Start a process once a core is free; return it and the seconds spent waiting."""
+    GATE.parent.mkdir(parents=True, exist_ok=True)
+    waited = 0.0
+    while True:
+        with open(GATE, "a") as gate:
+            fcntl.flock(gate, fcntl.LOCK_EX)
+            if ngspice_count() < CORES:
+                return subprocess.Popen(arguments, **options), waited
+        time.sleep(pause)
+        waited += pause
+
+
+# Whole-macro transients ask for a free core more often than the short core-level ones, so
+# that the long chains of the sweeps start first and do not set the end of the run.
+MACRO_PAUSE = 0.2
+CORE_PAUSE = 1.0
+
+
+def run_ngspice(folder, name, pause=MACRO_PAUSE):
     """Run folder/name.sp in batch mode; any error in the log fails the bench."""
     # Set the kit's ngspice behaviour, as signoff does for its own decks. Runs side by side
     # share the folder, so the file is replaced whole, never truncated while another reads it.
@@ -147,12 +188,12 @@ def run_ngspice(folder, name):
         scratch.write_text(SPICEINIT)
         os.replace(scratch, init)
     log = folder / f"{name}.log"
-    started = time.time()
 
     # take this child's own CPU time, since study runs share the process
     with open(log, "w") as handle:
-        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
-                                   stderr=subprocess.STDOUT)
+        process, waited = start_gated(["ngspice", "-b", f"{name}.sp"], pause, cwd=folder,
+                                      stdout=handle, stderr=subprocess.STDOUT)
+        started = time.time()
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace")
@@ -161,7 +202,8 @@ def run_ngspice(folder, name):
         raise BenchError(f"ngspice failed on {folder / name}.sp (exit {process.returncode}):\n{tail}")
     cpu = usage.ru_utime
     CPU_SECONDS[name] = cpu
-    print(f"{name}: ngspice took {cpu:.1f} s CPU, {time.time() - started:.1f} s wall", flush=True)
+    print(f"{name}: ngspice took {cpu:.1f} s CPU, {time.time() - started:.1f} s wall, after "
+          f"{waited:.0f} s waiting for a free core", flush=True)
     return cpu
 
 
@@ -267,7 +309,7 @@ def simulate_core(env, name, netlist, tstop, sel_edges=(), alters=(), extra="", 
         name=name, header=env["header"], netlist=netlist, extra=extra, ramp="1e-6", vdd=vdd,
         rsup=SUPPLY_RESISTANCE, sel_pwl=sel_pwl(vdd, sel_edges), options=options, save=save,
         run=run, wave=wave.name))
-    run_ngspice(folder, name)
+    run_ngspice(folder, name, pause=CORE_PAUSE)
     return read_wrdata(wave, breakpoints=True)
 
 
