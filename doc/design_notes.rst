@@ -895,3 +895,145 @@ runs from 6,317 to only 6,263 s, so it was removed again (below). The 2 us that 
 runs now wait after SEL (below) add an estimated 900 CPU s. The steps that remain are the restarts from a settled record and the windows sized
 from the measured frequency, and the simulator setting that converges on the ring will
 change every figure of this ledger.
+
+Runs that shared the cores doubled their CPU
+--------------------------------------------
+
+In the clean-clone CI run of commit 4e5fd13 the alpha testbench took 1,905 CPU s for its
+three runs, while the same run at tt alone took 313 s (``signoff sim`` of alpha at tt on a
+quiet machine, this revision). signoff starts one run on each core, and the function,
+linearity and subharmonic runs each started two to four ngspice processes beside it, so
+up to 22 processes shared the 8 cores in the first half of the CI run. A copy of the
+alpha testbench's deck cut to the first 1.5 us (reltol 3e-4, 0.2 ns) measured what that
+costs, each copy in its own folder:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copies running at once
+     - CPU s a copy
+   * - 1
+     - 20.2
+   * - 8
+     - 22.3
+   * - 16
+     - 27.1
+
+The processes do not share a core's time without cost: each copy loses its caches to the
+others, and the 8 virtual cores of the machine may be threads of fewer physical ones. The
+harness now starts an ngspice run only while fewer ngspice processes run on the machine
+than it has cores, counted under a lock in ``build/ngspice.gate``, and whole-macro
+transients ask for a free core five times as often as the core-level offset and core
+runs, so the long sweeps start first. The plain decks (start-up, power, ring, clock
+generator) are started by signoff itself and do not wait, and they count against the
+gate. No figure changes, since every run sees the same deck and settings as before.
+
+The clean-clone CI run of commit 1690813 (``.ci/run`` in an empty HOME, nothing else on the
+machine) took 3,063 s, 51 minutes, on 8 cores, and read every figure of the run of 4e5fd13
+again to the printed digit, but for the offset rows, whose testbench had changed since. It
+printed these CPU seconds for ``signoff/capmon.toml``, against the run of 4e5fd13:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Runs
+     - CPU s, 4e5fd13
+     - CPU s, 1690813
+   * - ``linearity`` with the subharmonic sweep
+     - 3
+     - 15,967
+     - 9,633
+   * - ``offset``
+     - 91
+     - 6,263
+     - 6,463
+   * - ``function``
+     - 3
+     - 5,155
+     - 2,770
+   * - ``alpha``
+     - 3
+     - 1,905
+     - 1,016
+   * - ``core``
+     - 3
+     - 479
+     - 307
+   * - ``startup`` (plain deck, wall s)
+     - 12
+     - 2,881
+     - 1,953
+   * - ``power`` (plain deck, wall s)
+     - 3
+     - 452
+     - 286
+   * - ``ring`` (plain deck, wall s)
+     - 3
+     - 201
+     - 115
+   * - ``clkgen`` (plain deck, wall s)
+     - 3
+     - 10
+     - 9
+   * - Total
+     -
+     - 33,313
+     - 22,552
+
+The offset runs gained 200 s, since each waits 2 us longer after SEL than in 4e5fd13 and
+they had run one process a core before as well. The transients that waited longest were the
+subharmonic sweep's free runs at tt and ss_cold, 321 to 440 s, behind the function and alpha
+runs. ``signoff/capmon_clkgen.toml`` and ``signoff/capmon_core.toml`` added 8 and 63 s.
+
+At 22,600 CPU s the run needs 47 minutes of full load, so the 30-minute aim needs about 8,000
+CPU s less. The steps left, each without dropping a row, corner or sample, are:
+
+1. Sweeps and the function testbench's PH1 and PH2 runs going on from one settled record,
+   restarted through ``.ic`` from its node voltages in a deck at the corner's temperature,
+   since ``snload`` cannot serve (below). The saved-record linearity testbench at tt took
+   2,257 CPU s against about 3,200 s estimated for the runs from the ramp, so the sweeps would save about
+   2,800 s and the function testbench about 700 s.
+2. Sweep windows sized from the frequency measured in that record instead of 7% under the
+   corner's nominal with 10% margin, about 8% of each step, some 700 s.
+3. The offset runs, 71 s each, spend 5.5 of their 15.9 us on the core's start-up. A restart
+   from the nominal run's node voltages cannot serve the samples, whose mismatch moves the
+   bias current by -12% to +7%, so this share stays.
+
+Steps 1 and 2 bring the run to about 40 minutes. The rest of the way needs fewer simulated
+microseconds per figure, which the simulator setting that converges on the ring will decide.
+
+Continuing the sweeps from a saved record, tried and dropped
+------------------------------------------------------------
+
+Every whole-macro transient spends about 7 us on the supply ramp, the start-up and the
+first settling, which is a quarter to a half of each sweep half. ngspice can save a
+transient's state (``snsave``) and reload it in another process (``snload``) to go on
+from there, so the linearity testbench was rebuilt to settle once and run both halves
+and the subharmonic sweep from the saved record, stepping outward from dC/C = 0, with the
+windows sized from the frequency measured in the record. At tt it read a spread of 1.78%
+and a subharmonic spread of 1.74% (CI run of 4e5fd13: 2.03% and 3.02%) for 2,257 ngspice
+CPU s, about 30% less than the two free runs and four sweeps from the ramp, which simulate
+about 160 us at some 20 CPU s a microsecond (``signoff
+sim`` at tt). Two faults of ``snload`` in ngspice 45, and what the solver they force did to
+a 20 ppm row, stopped it:
+
+- A state saved under KLU crashes the reload (segmentation fault at ``resume``), and the
+  reloaded circuit always takes the Sparse 1.3 solver, so every run of a shared record
+  must use Sparse. Sparse costs the same CPU (20.5 s against 20.2 s on the cut deck above).
+- ``snload`` computes the devices' temperature parameters before it reads the saved
+  temperature, so the reloaded circuit runs at 27 C while ngspice reports the corner's
+  temperature. At ss_cold a record reloaded and run on with no change at all restarted at
+  5.1 MHz and climbed toward 9.3 MHz, where the saved record had settled at 7.88 MHz
+  (scratch copy of the linearity testbench's saved record). tt alone sits at 27 C, which
+  is why the tt runs looked right.
+- The function testbench rebuilt the same way read settle_ppm of 20.9 at tt against the
+  row's 20 (Sparse, windows of f1 that the saved record held), where the same record under
+  KLU from the ramp reads 5.2 ppm. The 20-period windows of f1 wander by 10 to 20 ppm with
+  either solver, so the row sits at the level of the simulator's noise and a change of
+  solver alone moves it across the limit. The KLU figure is that of the CI runs of 4e5fd13
+  and 1690813.
+
+The testbenches therefore still start every transient from the supply ramp. A restart
+from the saved node voltages through ``.ic``, in a deck of its own at the corner's
+temperature, would avoid all three, and it is the largest saving left (step 1 above).

@@ -146,9 +146,12 @@ later ones from the extracted core where they name it. "CI run" means the sign-o
        20 ppm, and alpha, the subharmonic free runs and the offset testbench run
        at reltol 1e-3 (design notes). Windows are sized from each corner's own frequency,
        sweep steps settle to 20 ppm, the start-up deck simulates one macro at a 0.5 ns
-       step, and the offset testbench runs at core level. The CPU ledger in the design
-       notes lists every testbench.
-     - CPU ledger in the design notes. CI prints the CPU time of every testbench.
+       step, and the offset testbench runs at core level. Each transient of a command
+       testbench starts only while fewer ngspice processes run than there are cores, the
+       whole-macro ones first. The CPU ledger in the design notes lists every testbench.
+     - CPU ledger in the design notes. CI prints the CPU time of every testbench. The
+       clean-clone CI run of commit 1690813 took 51 minutes on 8 cores and 22,600 CPU s
+       for ``signoff/capmon.toml``, against 75 minutes and 33,300 s for 4e5fd13.
    * - DR-13
      - Start-up under mismatch against a reference macro fails good circuits, because the
        reference draws its own mismatch.

@@ -58,21 +58,14 @@ wire loads. The ring and its output inverters run from a rail of their own behin
 ## Results
 
 Every figure below is from ngspice with the kit's models, in the CI sign-off run of commit
-4e5fd13 (`.ci/run` in a clean clone, which runs `signoff run` on the three configurations).
-`scripts/results_table.py` typed the tables out from that run's `values.csv` of each
-configuration. Each cell is the worst value at that corner (the range, for a row with two
-bounds), and each row names its testbench in the configuration. The Source column says
-what the testbench simulates: the whole-macro testbenches read the extractions of the drawn
-core and clock generator, with capacitance only, and the schematics of the ring and the
-kit's logic cells. offset_mismatch is the mean and 3 sigma of 30 seeded samples at each
-corner. Rows after power are the project's own budgets.
-
-That run failed on settle_offset, 26.4 ppm at tt: with the drawn clock generator the equal
-pair's SEL edge kicks the bias current by about 0.4%, and its tail outlasted the wait. The
-offset testbench now starts from the supply ramp again and waits 2 us longer after SEL,
-which gave 4.8 ppm at tt (offset, `signoff sim --samples 0`, extracted core and clock
-generator), so the offset rows of this table come from the shorter wait and the
-operating-point start that was removed.
+1690813 (`.ci/run` in a clean clone with an empty HOME, which runs `signoff run` on the
+three configurations). `scripts/results_table.py` typed the tables out from that run's
+`values.csv` of each configuration. Each cell is the worst value at that corner (the range,
+for a row with two bounds), and each row names its testbench in the configuration. The
+Source column says what the testbench simulates: the whole-macro testbenches read the
+extractions of the drawn core and clock generator, with capacitance only, and the
+schematics of the ring and the kit's logic cells. offset_mismatch is the mean and 3 sigma
+of 30 seeded samples at each corner. Rows after power are the project's own budgets.
 
 `signoff/capmon.toml`:
 
@@ -83,9 +76,9 @@ operating-point start that was removed.
 | alpha | 1.128 | 1.124 | 1.001 | at least 0.9 |  | extracted capmon_core, capmon_clkgen, other cells schematic |
 | alpha_stretch (stretch) | 1.128 |  |  | at least 1.2 |  | extracted capmon_core, capmon_clkgen, other cells schematic |
 | linearity | 2.031 | 1.174 | 2.488 | at most 10 | % | extracted capmon_core, capmon_clkgen, other cells schematic |
-| offset | 0.001494 |  |  | at most 0.3 | % | extracted capmon_core, capmon_clkgen, other cells schematic |
-| offset_stretch (stretch) | 0.001494 |  |  | at most 0.1 | % | extracted capmon_core, capmon_clkgen, other cells schematic |
-| offset_mismatch | -0.08752 to 0.07533 | -0.1473 to 0.1324 | -0.02456 to 0.02484 | -0.5 to 0.5 | % | extracted capmon_core, capmon_clkgen, other cells schematic |
+| offset | 0.0009314 |  |  | at most 0.3 | % | extracted capmon_core, capmon_clkgen, other cells schematic |
+| offset_stretch (stretch) | 0.0009314 |  |  | at most 0.1 | % | extracted capmon_core, capmon_clkgen, other cells schematic |
+| offset_mismatch | -0.1026 to 0.08922 | -0.1456 to 0.1241 | -0.02224 to 0.02283 | -0.5 to 0.5 | % | extracted capmon_core, capmon_clkgen, other cells schematic |
 | frequency | 11.52 to 11.79 | 7.796 to 7.975 | 15.25 to 15.56 | 3 to 30 | MHz | extracted capmon_core, capmon_clkgen, other cells schematic |
 | startup | 2.808 | 2.431 | 1.919 | at most 4 | us | extracted capmon_clkgen, capmon_core, other cells schematic |
 | stability | 0.2075 | 0.2476 | 0.2814 | at most 20 | % | extracted capmon_core, capmon_clkgen, other cells schematic |
@@ -95,7 +88,7 @@ operating-point start that was removed.
 | sel_phase | 1.01 | 12.95 | 1.838 | at most 100 | ppm | extracted capmon_core, capmon_clkgen, other cells schematic |
 | timestep | 4556 |  |  | at most 20 | ppm | extracted capmon_core, capmon_clkgen, other cells schematic |
 | settle_function | 5.229 | 13.32 | 5.076 | at most 20 | ppm | extracted capmon_core, capmon_clkgen, other cells schematic |
-| settle_offset | 26.39 |  |  | at most 20 | ppm | extracted capmon_core, capmon_clkgen, other cells schematic |
+| settle_offset | 4.808 |  |  | at most 20 | ppm | extracted capmon_core, capmon_clkgen, other cells schematic |
 | nonoverlap_min | 1.057 | 1.768 | 0.7531 | at least 0.5 | ns | extracted capmon_clkgen, other cells schematic |
 | nonoverlap_max | 1.083 | 1.774 | 0.7874 | at most 2 | ns | extracted capmon_clkgen, other cells schematic |
 | ring_gain | 0.9684 | 1 | 0.8945 | at least 0.9 |  | schematic |
@@ -105,7 +98,7 @@ operating-point start that was removed.
 
 | Row | tt | ss_cold | ff_hot | Limit | Unit | Source |
 |---|---|---|---|---|---|---|
-| offset | 0.01449 |  |  | at most 0.3 | % | extracted capmon_core, capmon_clkgen, other cells schematic |
+| offset | 0.005024 |  |  | at most 0.3 | % | extracted capmon_core, capmon_clkgen, other cells schematic |
 | coupling | 6e-05 |  |  | at most 0.05 | % | extracted capmon_core |
 
 `signoff/capmon_clkgen.toml` (the drawn clock generator alone):
@@ -121,10 +114,12 @@ row reads as met, but its margin at ss_cold and ff_hot lies within a swing of ab
 that the simulator's time steps put on the ring, as the design notes show. The crossings
 record lists the misses at the crossings of the ranges.
 
-The run took 75 minutes on 8 cores, against the aim of 60, and 33,700 CPU s for
-`signoff/capmon.toml` against 28,060 s before the clock generator's extraction went in.
-The CPU ledger in the design notes gives the measured cost of each testbench and the steps
-that would bring it down.
+The run took 51 minutes on 8 cores (3,063 s from the Python tests to the last
+configuration), against the limit of 60 and the aim of 30, and its testbenches of
+`signoff/capmon.toml` took 20,190 ngspice CPU s and 2,360 s of plain decks, against 33,700 s in
+the run of 4e5fd13. The saving comes from running no more ngspice processes than there are
+cores, and no figure changed with it. The CPU ledger in the design notes gives the measured
+cost of each testbench and the steps that would bring it down further.
 
 ## Testbenches
 
@@ -167,6 +162,14 @@ CPU ledger. The alpha testbench, the subharmonic sweep's two free runs and the o
 testbench run at `reltol=1e-3`, because their limits lie far above the 10 to 130 ppm of
 window noise that it leaves, and the core-level testbenches at a 1 ns step. The start-up deck runs at
 `reltol=1e-3` and 0.5 ns, which a 10% band allows.
+
+signoff starts one testbench run on each core, and the command testbenches run two to four
+transients side by side. Each transient starts only while fewer ngspice processes run on the
+machine than it has cores, counted under a lock in `build/ngspice.gate`, because runs that
+share a core each took up to twice the CPU. Whole-macro transients ask for a free core five
+times as often as the core-level offset and core runs, so the long sweeps start first. The
+plain decks are started by signoff itself and do not wait. A command testbench prints, for
+each transient, its CPU time and how long it waited for a core.
 
 ## Use
 
