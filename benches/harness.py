@@ -140,7 +140,7 @@ def sel_pwl(vdd, edges):
 
 # A run waits until fewer ngspice processes run on the machine than it has cores, because
 # runs that share a core each take up to twice the CPU. The count is taken and the run
-# started under a lock, so that testbenches running side by side never start together.
+# started under one lock, so that two waiting runs never both take the last free core.
 CORES = len(os.sched_getaffinity(0))
 GATE = ROOT / "build" / "ngspice.gate"
 

@@ -901,11 +901,11 @@ Runs that shared the cores doubled their CPU
 
 In the clean-clone CI run of commit 4e5fd13 the alpha testbench took 1,905 CPU s for its
 three runs, while the same run at tt alone took 313 s (``signoff sim`` of alpha at tt on a
-quiet machine, this revision). signoff starts one run on each core, and the function,
+quiet machine, commit fbdaf79, extracted core and clock generator). signoff starts one run on each core, and the function,
 linearity and subharmonic runs each started two to four ngspice processes beside it, so
 up to 22 processes shared the 8 cores in the first half of the CI run. A copy of the
-alpha testbench's deck cut to the first 1.5 us (reltol 3e-4, 0.2 ns) measured what that
-costs, each copy in its own folder:
+alpha testbench's deck at tt cut to the first 1.5 us (reltol 3e-4, 0.2 ns, extracted core
+and clock generator, scratch runs) measured what that costs, each copy in its own folder:
 
 .. list-table::
    :header-rows: 1
@@ -1012,7 +1012,8 @@ transient's state (``snsave``) and reload it in another process (``snload``) to 
 from there, so the linearity testbench was rebuilt to settle once and run both halves
 and the subharmonic sweep from the saved record, stepping outward from dC/C = 0, with the
 windows sized from the frequency measured in the record. At tt it read a spread of 1.78%
-and a subharmonic spread of 1.74% (CI run of 4e5fd13: 2.03% and 3.02%) for 2,257 ngspice
+and a subharmonic spread of 1.74% on the extracted core and clock generator (CI run of
+4e5fd13: 2.03% and 3.02%) for 2,257 ngspice
 CPU s, about 30% less than the two free runs and four sweeps from the ramp, which simulate
 about 160 us at some 20 CPU s a microsecond (``signoff
 sim`` at tt). Two faults of ``snload`` in ngspice 45, and what the solver they force did to
@@ -1025,10 +1026,12 @@ a 20 ppm row, stopped it:
   temperature, so the reloaded circuit runs at 27 C while ngspice reports the corner's
   temperature. At ss_cold a record reloaded and run on with no change at all restarted at
   5.1 MHz and climbed toward 9.3 MHz, where the saved record had settled at 7.88 MHz
-  (scratch copy of the linearity testbench's saved record). tt alone sits at 27 C, which
+  (scratch copy of the linearity testbench's saved record at ss_cold, extracted core and
+  clock generator). tt alone sits at 27 C, which
   is why the tt runs looked right.
 - The function testbench rebuilt the same way read settle_ppm of 20.9 at tt against the
-  row's 20 (Sparse, windows of f1 that the saved record held), where the same record under
+  row's 20 (``signoff sim`` at tt of the rebuilt testbench, Sparse, extracted core and clock
+  generator, windows of f1 that the saved record held), where the same record under
   KLU from the ramp reads 5.2 ppm. The 20-period windows of f1 wander by 10 to 20 ppm with
   either solver, so the row sits at the level of the simulator's noise and a change of
   solver alone moves it across the limit. The KLU figure is that of the CI runs of 4e5fd13

@@ -166,7 +166,8 @@ window noise that it leaves, and the core-level testbenches at a 1 ns step. The 
 signoff starts one testbench run on each core, and the command testbenches run two to four
 transients side by side. Each transient starts only while fewer ngspice processes run on the
 machine than it has cores, counted under a lock in `build/ngspice.gate`, because runs that
-share a core each took up to twice the CPU. Whole-macro transients ask for a free core five
+share a core each took up to twice the CPU (alpha at tt took 313 CPU s alone, `signoff sim`,
+and the three alpha runs 1,905 s in the CI run of 4e5fd13). Whole-macro transients ask for a free core five
 times as often as the core-level offset and core runs, so the long sweeps start first. The
 plain decks are started by signoff itself and do not wait. A command testbench prints, for
 each transient, its CPU time and how long it waited for a core.
