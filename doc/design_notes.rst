@@ -940,53 +940,67 @@ printed these CPU seconds for ``signoff/capmon.toml``, against the run of 4e5fd1
      - Runs
      - CPU s, 4e5fd13
      - CPU s, 1690813
+     - CPU s, 89c2795
    * - ``linearity`` with the subharmonic sweep
      - 3
      - 15,967
      - 9,633
+     - 9,904
    * - ``offset``
      - 91
      - 6,263
      - 6,463
+     - 6,560
    * - ``function``
      - 3
      - 5,155
      - 2,770
+     - 2,943
    * - ``alpha``
      - 3
      - 1,905
      - 1,016
+     - 1,089
    * - ``core``
      - 3
      - 479
      - 307
+     - 357
    * - ``startup`` (plain deck, wall s)
      - 12
      - 2,881
      - 1,953
+     - 2,262
    * - ``power`` (plain deck, wall s)
      - 3
      - 452
      - 286
+     - 357
    * - ``ring`` (plain deck, wall s)
      - 3
      - 201
      - 115
+     - 145
    * - ``clkgen`` (plain deck, wall s)
      - 3
      - 10
      - 9
+     - 10
    * - Total
      -
      - 33,313
      - 22,552
+     - 23,627
 
 The offset runs gained 200 s, since each waits 2 us longer after SEL than in 4e5fd13 and
 they had run one process a core before as well. The transients that waited longest were the
 subharmonic sweep's free runs at tt and ss_cold, 321 to 440 s, behind the function and alpha
-runs. ``signoff/capmon_clkgen.toml`` and ``signoff/capmon_core.toml`` added 8 and 63 s.
+runs. ``signoff/capmon_clkgen.toml`` and ``signoff/capmon_core.toml`` added 8 and 63 s. The
+clean-clone CI run of commit 89c2795, which changed comments and documents only, took 3,250 s,
+54 minutes, read every figure of 1690813 again, and spent 3 to 26% more time per testbench, the
+spread from one quiet machine to the next.
 
-At 22,600 CPU s the run needs 47 minutes of full load, so the 30-minute aim needs about 8,000
+At 22,600 to 23,600 CPU s the run needs 47 to 49 minutes of full load, so the 30-minute aim needs 8,000 to 9,000
 CPU s less. The steps left, each without dropping a row, corner or sample, are:
 
 1. Sweeps and the function testbench's PH1 and PH2 runs going on from one settled record,

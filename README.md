@@ -115,7 +115,8 @@ that the simulator's time steps put on the ring, as the design notes show. The c
 record lists the misses at the crossings of the ranges.
 
 The run took 51 minutes on 8 cores (3,063 s from the Python tests to the last
-configuration), against the limit of 60 and the aim of 30, and its testbenches of
+configuration), against the limit of 60 and the aim of 30, and the clean-clone run of
+89c2795, which read the same figures, 54 minutes, and its testbenches of
 `signoff/capmon.toml` took 20,190 ngspice CPU s and 2,360 s of plain decks, against 33,700 s in
 the run of 4e5fd13. The saving comes from running no more ngspice processes than there are
 cores, and no figure changed with it. The CPU ledger in the design notes gives the measured
