@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim test gmid signoff ci clean
+.PHONY: all sim test gmid signoff ci clean model-params model-sweep
 
 all: test
 
@@ -49,6 +49,14 @@ crossings:
 	$(SIGNOFF) validate crossings/capmon_crossings.toml
 	$(PYTHON) scripts/crossings_run.py --cores 3 --signoff $(SIGNOFF)
 	$(PYTHON) scripts/crossings_table.py
+
+# model parameter files from the block fits at each corner, under model/params
+model-params:
+	$(PYTHON) scripts/model_params.py --signoff $(SIGNOFF)
+
+# the model over dC/C from -10% to +10% at each corner, a record too long for CI
+model-sweep:
+	$(PYTHON) scripts/model_sweep.py
 
 clean:
 	rm -rf build
