@@ -7,6 +7,9 @@ import harness
 import modelbench
 
 DCC = 0.01
+# The 10% agreement needs the macro's alpha to about 0.1%, so the second point settles to
+# 20 ppm of f and takes one window.
+RESIDUAL = 2e-5
 
 
 def main():
@@ -14,9 +17,10 @@ def main():
     cells = harness.netlist_with_c2(env, 0.0, "nominal")
 
     # fit the model from the blocks while the whole macro runs at C2 +- 1%
+    wait = harness.timing(env).settle(2 * DCC, residual=RESIDUAL)
     with ThreadPoolExecutor(2) as pool:
-        macro = pool.submit(harness.sweep, env, "model_macro", cells, [DCC, -DCC],
-                            options=harness.FAST_OPTIONS)
+        macro = pool.submit(harness.sweep, env, "model_macro", cells, [DCC, -DCC], count=1,
+                            step_wait=wait, options=harness.FAST_OPTIONS)
         params = modelbench.fit(env, "model", cells)
         (f_plus, settle_plus), (f_minus, settle_minus) = macro.result()
     alpha_macro = modelbench.model_alpha(1.0, f_plus, f_minus, DCC)[0]

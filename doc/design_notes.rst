@@ -1054,3 +1054,47 @@ a 20 ppm row, stopped it:
 The testbenches therefore still start every transient from the supply ramp. A restart
 from the saved node voltages through ``.ic``, in a deck of its own at the corner's
 temperature, would avoid all three, and it is the largest saving left (step 1 above).
+
+Model testbench timed one instance three times
+----------------------------------------------
+
+The model's frequency testbench first timed its three instances (C2 at nominal, +1% and
+-1%) from one automatic task that waited on ``out[k]``. Icarus evaluated the bit select
+once, so all three timings read the nominal instance and every alpha came out 0. Each
+instance now times its own output in its generate block, and at tt with the provisional
+parameters (n 1.35, Cp 8 fF, g 0.95) the testbench read alpha 1.1064 and 1.1048 at +1% and
+-1%, against 1.1056 from the equations.
+
+Bias fit over a narrow span of C
+--------------------------------
+
+Over dC/C of -10% to +10% the curvature of ln I against ln C is small, so the fit trades n
+against Cp: at tt it gave n 1.71 and Cp 26.7 fF (``signoff sim`` of ``model``), where the
+extracted top plate holds 7.98 fF. Only the slope n C0/(C0 + Cp) at C0 matters for the
+model's alpha, and it agreed with the macro's to 0.56% at tt, 0.42% at ss_cold and 1.0%
+at ff_hot (``signoff sim`` of ``model`` at each corner). Cp stands for every charge that
+does not scale with C, not for a drawn capacitance.
+
+Whole circuit with the sequencer in d_cosim
+-------------------------------------------
+
+The first runs of the ``whole`` testbench, which runs ``capmon_seq`` in Icarus inside
+ngspice, met four faults, each in the testbench or its wrapper. None changed the RTL.
+
+- The ADC bridge between OUT or CLK and the sequencer had a band from 0.45 to 0.55 VDD in
+  which it reads X, and an edge that left a time point inside the band gave the sequencer
+  two rising edges, 0 to X and X to 1. The gate then opened after 4.96 us instead of 6.28
+  us and lasted 91 clock cycles instead of 100, in a scratch deck with ideal sources. The
+  bridge now has one threshold at VDD/2.
+- The wrapper's reset started low with no edge, and the kit buffer's clock was still
+  below threshold while it was low. Icarus applies an asynchronous reset only on an edge,
+  so the start-up counter stayed X and the gate never opened (14.9 us of tt, ``signoff sim``
+  of ``whole``). The wrapper now asserts reset 1 ns after time zero.
+- The first start pulse came while the reset synchroniser still held the sequencer, and
+  was lost. The wrapper now waits for the synchroniser's release and two clock edges.
+- ngspice lowers trtol from 7 to 1 for the whole circuit once it holds an XSPICE device,
+  and the macro then cost 26 CPU s per simulated microsecond against 12 to 14 s in the
+  other whole-macro testbenches. ``set xtrtol=7`` keeps the usual setting. With it, and with the
+  transient stopped once the sequencer raises done, the run at tt fell from 343 to 154
+  CPU s, and its counts still matched the waveform (N1 12 and then 11, since the changed
+  steps moved the ring's phase at the gate edges).

@@ -6,7 +6,8 @@ plan and working concrete cases through it by hand. A second review of the plan 
 cases (R2-1 to R2-4). The table keeps each finding with its failing case, its severity,
 the fix or the reason for none, and the test or run that covers it. Testbench names are
 those of ``signoff/capmon.toml``, and rows are named as there. A third review, of the
-first cut's runs, added DR-12 to DR-20. Figures up to R2-4 are from the schematic, and
+first cut's runs, added DR-12 to DR-20, and B-1 to B-3 are cases met while the model, the
+sequencer and the whole-circuit testbench were built. Figures up to R2-4 are from the schematic, and
 later ones from the extracted core where they name it. "CI run" means the sign-off run of
 ``.ci/run`` on commit 3612195.
 
@@ -94,14 +95,28 @@ later ones from the extracted core where they name it. "CI run" means the sign-o
    * - DR-10
      - The sequencer's waits checked against a model that settles at once.
      - moderate
-     - The model gets a start-up delay and a fitted lag.
-     - Not built yet (model and sequencer are on the pending list).
+     - The model has a start-up dead time and a first-order lag, both fitted from the core
+       alone at each corner (``model_fit``, ``make model-params``). The sequencer waits 307
+       reference cycles after reset (ss_cold's dead time of 3.09 us plus 8.5 lag time
+       constants of 0.357 us) and 108 cycles after each SEL change (6 time constants).
+     - ``sequencer`` with each corner's parameter file: for an equal pair and for +2%,
+       N2 - N1 with each count's quantisation taken out lies within one count of
+       (f2 - f1) T (row ``sequencer_bench``). With the reset wait cut to one cycle on a
+       scratch copy, the pair runs still passed, since the lag moves a count by under 0.3
+       edges, and only the reset test failed (9 failed checks).
    * - DR-11
      - With OUT static the ring-domain flops get no edge, and the sequencer hangs or
        reports a perfect pair.
      - moderate
-     - Asynchronous reset, handshake, timeout and minimum count.
-     - Not built yet (sequencer is on the pending list).
+     - The ring-domain flops are reset asynchronously and released by two flops clocked
+       by OUT, the count crosses back by a four-phase handshake, and a timeout of 256
+       reference cycles on each step of the handshake and a minimum count of
+       ``gate_cycles``/16 end a measurement with ``done`` and ``error``.
+     - The reset test in ``sequencer`` holds OUT still for 4 us after reset, then for good,
+       counts every unknown output bit at every reference edge (row ``sequencer_reset``),
+       and checks ``done`` and ``error`` within the timeout and a normal difference once OUT
+       resumes. The dead-ring and slow-ring cases of the sequencer testbench do the same
+       inside a measurement.
    * - R2-1
      - The linearity sweep at about 9 MHz never meets a subharmonic of the clock, so a
        lock at 10 or 12.5 MHz on another die would pass unseen.
@@ -197,13 +212,22 @@ later ones from the extracted core where they name it. "CI run" means the sign-o
    * - DR-18
      - Sequencer counts checked within one count fail a correct counter and miss faults.
      - serious
-     - Part of the sequencer work, which is not built yet.
-     - Not built yet, on the pending list.
+     - The testbench records every edge of the model's OUT and the gate's actual open and
+       close edges, counts the edges that the synchroniser admits, and expects N1, N2 and
+       N2 - N1 exactly. The gate length is an input of 16 bits and the counters have 20
+       bits, so a production gate of 15,000 cycles (300 us) fits with margin. The planted
+       logic fault swaps the sign of the difference.
+     - Row ``sequencer_bench`` (24 runs over the three parameter files, including a gate of
+       15,000 cycles that counts 2,367 and 2,419 edges at ss_cold). Fault ``seq_diff_sign``,
+       50 failed checks on the patched copy. In the whole circuit, row ``whole_counts``
+       compares the sequencer's N1 and N2 with OUT's edges in the waveform between the
+       same gate edges, at every corner.
    * - DR-19
      - A function bench driven by the sequencer loses the sel_phase and settle figures.
      - moderate
      - The bench-driven function runs stay beside the sequencer-driven run.
-     - Not built yet. ``function`` runs in CI today.
+     - ``function`` (rows ``function``, ``stability``, ``sel_phase``, ``settle_function``)
+       and ``whole`` (row ``whole_counts``) both run at every corner in CI.
    * - DR-20
      - offset_mismatch was drawn at tt only. At ss_cold 8 samples on the first cut gave a
        3-sigma figure of 0.515%.
@@ -214,3 +238,24 @@ later ones from the extracted core where they name it. "CI run" means the sign-o
        selected plate at ff_hot.
      - Row ``offset_mismatch`` with 30 samples at every corner. At ss_cold 8 samples on the
        extracted core gave -0.058% to 0.124% (``signoff sim --samples 8``).
+   * - B-1
+     - A reset held low from time zero with no clock edge while it is low leaves the
+       sequencer's start-up counter unknown in Icarus, because an asynchronous reset acts
+       only on an edge there, and the gate never opens (whole circuit at tt).
+     - moderate
+     - Testbenches assert ``rst_n`` after time zero. In silicon the reset is a level, so
+       the RTL is unchanged.
+     - ``whole`` at every corner (row ``whole_counts``).
+   * - B-2
+     - A ``start`` that arrives while the reset synchroniser still holds the sequencer is
+       lost, and nothing is measured.
+     - minor
+     - The port table in the README says that ``start`` counts only once the sequencer is
+       idle after reset. The whole-circuit wrapper waits for the release.
+     - ``whole`` at every corner.
+   * - B-3
+     - An ADC bridge with a band between its low and high thresholds reads X inside it,
+       and each edge through the band gave the sequencer two rising edges.
+     - moderate
+     - The whole-circuit testbench's bridges have one threshold at VDD/2.
+     - ``whole``: its gate lasts exactly 50 clock periods (``gate_us`` 1.0).

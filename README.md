@@ -146,6 +146,11 @@ that the kit's model gives the resized unit.
 | `core` | clock generator and core | `dlni_dlnc`, `leg_ppm`, `bias_ua` |
 | `coupling` (`signoff/capmon_core.toml`) | reads the extracted core | `coupling_pct`, each line's coupling difference in aF |
 | `clkgen`, `ring` | each block alone with a stand-in driver or bias | non-overlap, ring gain and 50 MHz ripple |
+| `model_fit` | the core alone with C2 at five values from -10% to +10%, the ring alone at three bias currents, then the fitted model in Icarus at C2 of +1% and -1% | the model's `alpha` (twice), `f_mhz` and its fitted parameters |
+| `model` | the same fit, and the whole macro at C2 of +1% and -1% | `alpha_model`, `alpha_macro`, `alpha_error_pct` |
+| `whole` | whole macro with `capmon_seq` in Icarus through ngspice's `d_cosim`, driving SEL and counting OUT over two gates of 50 cycles, C2 = C1 + 2% | `count_error` for N1 and N2 against OUT's rising edges in the waveform between the same gate edges, `n1`, `n2`, `diff` |
+| `sequencer` | `capmon_seq` around the model in Icarus with each corner's parameter file: dC/C of -2%, -1%, 0, +1%, +2%, a production gate of 15,000 cycles, a dead ring, a slow ring, an empty gate, a reset inside a measurement, and the reset test | `failures`, `reset_unknowns` |
+| `flow` | the stock OpenROAD flow for `capmon_seq` on sky130hd, then OpenSTA at each corner alone | `route_violations`, setup and hold slack at slow and fast |
 
 The offset testbench reads the bias current through a copy of MN2 instead of the ring
 frequency. The ring scales C1's and C2's current by the same transfer, so the current
@@ -173,11 +178,68 @@ times as often as the core-level offset and core runs, so the long sweeps start 
 plain decks are started by signoff itself and do not wait. A command testbench prints, for
 each transient, its CPU time and how long it waited for a core.
 
+## Measurement sequencer
+
+`rtl/capmon_seq.sv` measures the pair on the 50 MHz reference. On `start` it selects C1,
+waits, opens a gate of `gate_cycles` reference cycles, and counts the rising edges of OUT in
+a counter clocked by OUT itself, behind a two-flop synchroniser of the gate. It then selects
+C2, waits again, counts again, and gives N1, N2 and N2 - N1. The ring-domain flops are reset
+asynchronously and released through two flops clocked by OUT, and each count crosses back
+by a four-phase handshake. A handshake that does not finish within 256 reference cycles (a
+dead ring), a count below `gate_cycles`/16 (a ring under 3.125 MHz), a saturated count or a
+gate of zero cycles ends the measurement with `done` and `error`.
+
+The waits come from the worst corner of the model's fits (ss_cold, `make model-params`):
+307 cycles after reset, the bias loop's start-up dead time of 3.09 us plus 8.5 lag time
+constants of 0.357 us, and 108 cycles (6 time constants) after each SEL change. A gate of
+15,000 cycles (300 us) counts about 2,390 edges at ss_cold (sequencer testbench), so one
+count there is 0.04% of C at an alpha of 1.12, within the 0.05% that a production gate must
+resolve.
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| `clk` | input | 1 | 50 MHz reference, the macro's CLK |
+| `rst_n` | input | 1 | active-low reset, asserted asynchronously, released in step with `clk` |
+| `start` | input | 1 | starts a measurement when high at a `clk` edge while idle, from the third `clk` edge after `rst_n` rises |
+| `gate_cycles` | input | 16 | gate length in `clk` cycles, taken at `start` |
+| `ring` | input | 1 | OUT of the macro, behind its pad buffer |
+| `sel` | output | 1 | the macro's SEL, 0 for C1 and 1 for C2 |
+| `n1` | output | 20 | rising edges of `ring` in the gate with C1 |
+| `n2` | output | 20 | rising edges of `ring` in the gate with C2 |
+| `diff` | output | 21 | N2 - N1, signed, 0 after an error |
+| `done` | output | 1 | the measurement has ended, held until the next `start` |
+| `error` | output | 1 | with `done`, the measurement failed |
+| `busy` | output | 1 | a measurement is running |
+
+`flow/run.sh` takes the sequencer through the stock OpenROAD flow on sky130hd (slow corner
+`ss_n40C_1v60`, fast corner `ff_n40C_1v95`, clk at 20 ns and the ring at 45 ns, 22.2 MHz,
+above its highest frequency over corners and crossings, 20.4 MHz at fs and 85 C). The two
+clocks meet only at the synchronisers and the handshake, and each crossing is bounded to
+10 ns. The `flow` testbench runs it from source and times the routed result at each corner
+alone with a 5% derate.
+
+## Real-number model
+
+`model/capmon_model.sv` models the macro for logic simulation. The selected capacitor C sets
+the bias current I = I0 ((C + Cp)/(C0 + Cp))^n, which follows its target through a dead
+time after power-up and then a first-order lag, and the ring runs at f = f0 (I/I0)^g. SEL is
+taken in while CLK is high, as the SEL latch of `capmon_pair` does. OUT toggles at f, each
+edge placed inside a 1 ns step of the model's own time, so edges never fall on the
+clock's grid. The model's parameters at each corner are in `model/params/CORNER.svh`,
+written by `make model-params` from the `model_fit` testbench: the core alone gives I at
+five values of C2 from -10% to +10% (I0, n, Cp), the lag of its first step and its start-up,
+and the ring alone on a stand-in bias gives f at three currents (f0, g). The `model`
+testbench repeats the fit, runs the model in Icarus at C2 of +1% and -1%, simulates the
+whole macro on transistors at the same two points, and prints the difference of the two
+alphas as `alpha_error_pct`. `make model-sweep` runs the model over dC/C from -10% to +10%
+at each corner and writes `doc/model_sweep.csv`.
+
 ## Use
 
 You need the sign-off command `signoff`, which is installed on the project's machines and
-is not part of this repository, together with ngspice, Magic, Python 3 and the sky130A PDK
-under `PDK_ROOT`. Only the last line `SIGNOFF PASS` of `signoff run` counts as signed off. While
+is not part of this repository, together with ngspice (with its `d_cosim` code model and the
+Icarus interface `ivlng`), Magic, Icarus Verilog, OpenROAD-flow-scripts under `FLOW_HOME`
+with Yosys and OpenROAD, Python 3 and the sky130A PDK under `PDK_ROOT`. Only the last line `SIGNOFF PASS` of `signoff run` counts as signed off. While
 any row or part is on `signoff/pending`, the run ends `SIGNOFF OPEN`.
 
 On a fresh machine these two commands install what the project needs and run its tests and
@@ -191,7 +253,9 @@ make ci
 `.ci/run` does the same, and installs `make` first where it is missing. `make sim` runs the
 function testbench at tt and prints f1, f2 and alpha_select. `make test` runs the Python
 tests of the measurement package alone, and `make gmid` writes the kit's gm/ID tables to
-`build/gmid`. `make crossings`, outside CI, runs the blocks and the function testbench at
+`build/gmid`. `make model-params` reruns the `model_fit` testbench at each corner and
+rewrites `model/params/`, and `make model-sweep` writes the model's record over dC/C from
+-10% to +10%. `make crossings`, outside CI, runs the blocks and the function testbench at
 the crossings of the process, supply and temperature ends, and the start-up testbench
 under mismatch, and types out the tables that the crossings record in `doc/` quotes; it exits
 non-zero while any figure there misses or is missing.
@@ -204,7 +268,10 @@ non-zero while any figure there misses or is missing.
 | `layout/` | Magic scripts that draw `capmon_core` and `capmon_clkgen` |
 | `benches/` | ngspice decks and the command testbenches with their harness |
 | `capmon/` | Python package that reads wrdata files and measures frequency, alpha, overshoot, start-up time and offset |
-| `scripts/` | gm/ID sweep of the kit's devices, testbench timing report |
+| `model/` | the real-number model, its frequency testbench and one parameter file per corner |
+| `rtl/` | the measurement sequencer `capmon_seq` and its Icarus testbenches |
+| `flow/` | the OpenROAD flow script, its configuration and constraints for `capmon_seq` |
+| `scripts/` | gm/ID sweep of the kit's devices, testbench timing report, results tables, model parameter files and model sweep |
 | `signoff/` | `capmon.toml` for the macro, `capmon_core.toml` for the drawn core, `capmon_clkgen.toml` for the drawn clock generator, the copies of the locked limits, and `pending` |
 | `tests/` | pytest suite, its generated inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design review table, design notes, the crossings record and the layout picture |
