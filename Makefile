@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim test gmid signoff ci clean model-params model-sweep
+.PHONY: all sim test gmid signoff ci clean model-params model-sweep datasheet datasheet-check
 
 all: test
 
@@ -41,7 +41,16 @@ signoff: layout
 	echo "== open items (signoff/pending)"; cat signoff/pending; \
 	exit $$status
 
-ci: test signoff
+ci: test signoff datasheet-check
+
+# datasheet plots and tables from the last sign-off run; LABEL names that run
+LABEL ?= sign-off run in build/signoff
+datasheet:
+	$(PYTHON) scripts/datasheet.py --run build/signoff --label "$(LABEL)"
+
+# the same into build/datasheet, so that CI shows the script works on its own run
+datasheet-check:
+	$(PYTHON) scripts/datasheet.py --run build/signoff --label "$(LABEL)" --out build/datasheet
 
 # crossings of the ranges and start-up under mismatch, outside CI, on three cores
 .PHONY: crossings

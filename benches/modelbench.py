@@ -1,9 +1,6 @@
 # Block simulations and Icarus runs for the real-number model
 
 import math
-import re
-import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -156,33 +153,11 @@ def params_text(corner, params, source):
     return "\n".join(lines) + "\n"
 
 
-MODEL_LINE = re.compile(r"^model: dcc ([+-]\d+\.\d+) f_hz (\S+)$")
-
-
 def icarus_frequencies(env, name, params, dcc):
     """Model frequencies at C2 of C0, C0 (1 + dcc) and C0 (1 - dcc), from Icarus."""
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise harness.BenchError(f"{tool} is not installed")
-    folder = env["dir"]
-    include = folder / f"{name}_params.svh"
+    include = env["dir"] / f"{name}_params.svh"
     include.write_text(params_text(env["corner"], params, "fitted by this bench run"))
-    binary = folder / f"{name}.vvp"
-    source = harness.ROOT / "model"
-    subprocess.run(["iverilog", "-g2012", "-Wall", f"-DCAPMON_PARAMS=\"{include}\"",
-                    f"-Pcapmon_model_tb.DCC={dcc}", "-o", str(binary),
-                    str(source / "capmon_model.sv"), str(source / "capmon_model_tb.sv")],
-                   check=True, capture_output=True, text=True)
-    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True)
-    found = {}
-    for line in run.stdout.splitlines():
-        match = MODEL_LINE.match(line.strip())
-        if match:
-            found[round(float(match.group(1)), 6)] = float(match.group(2))
-    wanted = [0.0, round(dcc, 6), round(-dcc, 6)]
-    if "model: done" not in run.stdout or any(key not in found for key in wanted):
-        raise harness.BenchError(f"Icarus run of the model gave no frequencies:\n{run.stdout}")
-    return [found[key] for key in wanted]
+    return model.icarus_frequencies(harness.ROOT, include, dcc, env["dir"])
 
 
 def model_alpha(f0, f_plus, f_minus, dcc):

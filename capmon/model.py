@@ -1,7 +1,11 @@
 # Fits of the real-number model's parameters
 
 import math
+import re
+import shutil
+import subprocess
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -160,3 +164,37 @@ def rise_time(t, x, x_final, share=0.9):
 def dead_time(t_rise, tau, share=0.9):
     """Dead time of a lag that reaches share of its final value at t_rise."""
     return max(t_rise + tau * math.log(1 - share), 0.0)
+
+
+MODEL_LINE = re.compile(r"^model: dcc ([+-]\d+\.\d+) f_hz (\S+)$")
+
+
+def icarus_frequencies(root, params, dcc, folder):
+    """Model frequencies at C2 of C0, C0 (1 + dcc) and C0 (1 - dcc) from one Icarus run.
+
+    params is a parameter file as model/params holds, root the project's root.
+    """
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise FitError(f"{tool} is not installed")
+    params = Path(params)
+    if not params.is_file():
+        raise FitError(f"no parameter file {params}")
+    source = Path(root) / "model"
+    binary = Path(folder) / f"{params.stem}_{dcc:.4f}.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-Wall", f"-DCAPMON_PARAMS=\"{params}\"",
+                            f"-Pcapmon_model_tb.DCC={dcc}", "-o", str(binary),
+                            str(source / "capmon_model.sv"), str(source / "capmon_model_tb.sv")],
+                           capture_output=True, text=True)
+    if build.returncode != 0:
+        raise FitError(f"iverilog failed on the model:\n{build.stdout}{build.stderr}")
+    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=300)
+    found = {}
+    for line in run.stdout.splitlines():
+        match = MODEL_LINE.match(line.strip())
+        if match:
+            found[round(float(match.group(1)), 6)] = float(match.group(2))
+    wanted = [0.0, round(dcc, 6), round(-dcc, 6)]
+    if run.returncode != 0 or "model: done" not in run.stdout or any(key not in found for key in wanted):
+        raise FitError(f"Icarus run of the model gave no frequencies:\n{run.stdout}{run.stderr}")
+    return [found[key] for key in wanted]

@@ -49,4 +49,12 @@ module capmon_model_tb;
     $finish;
   end
 
+  // end a run whose ring is dead or slower than 1 MHz
+  initial begin
+    wait (settled);
+    #(PERIODS * 1000.0);
+    $display("model: no ring edges within %0d us", PERIODS);
+    $finish;
+  end
+
 endmodule

@@ -2,38 +2,26 @@
 # capmon model sweep over dC/C at each corner
 
 import math
-import re
 import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from capmon import model  # noqa: E402
+
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 STEPS = [k / 100 for k in range(1, 11)]
-LINE = re.compile(r"^model: dcc ([+-]\d+\.\d+) f_hz (\S+)$")
 TARGET = ROOT / "doc" / "model_sweep.csv"
 
 
 def frequencies(folder, corner, dcc):
     """Model frequencies at dC/C of 0, +dcc and -dcc from one Icarus run."""
     params = ROOT / "model" / "params" / f"{corner}.svh"
-    if not params.is_file():
-        raise RuntimeError(f"no parameter file {params}")
-    binary = Path(folder) / f"{corner}_{dcc:.2f}.vvp"
-    subprocess.run(["iverilog", "-g2012", "-Wall", f"-DCAPMON_PARAMS=\"{params}\"",
-                    f"-Pcapmon_model_tb.DCC={dcc}", "-o", str(binary),
-                    str(ROOT / "model" / "capmon_model.sv"), str(ROOT / "model" / "capmon_model_tb.sv")],
-                   check=True)
-    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True)
-    found = {}
-    for line in run.stdout.splitlines():
-        match = LINE.match(line.strip())
-        if match:
-            found[round(float(match.group(1)), 6)] = float(match.group(2))
-    if "model: done" not in run.stdout or len(found) != 3:
-        raise RuntimeError(f"model run at {corner}, dC/C {dcc} gave no frequencies:\n{run.stdout}")
-    return found
+    values = model.icarus_frequencies(ROOT, params, dcc, folder)
+    return dict(zip([0.0, dcc, -dcc], values))
 
 
 def main():

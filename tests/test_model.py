@@ -96,3 +96,33 @@ def test_rise_and_dead_time():
     assert model.dead_time(rise, tau) == pytest.approx(1e-6, abs=2e-9)
     with pytest.raises(model.FitError):
         model.rise_time(t, x, 2.0)
+
+
+def params_file(tmp_path, **values):
+    names = {"C0_F": 50e-15, "CP_F": 8e-15, "N_EXP": 1.3, "I0_A": 0.4e-6, "F0_HZ": 11e6,
+             "G_EXP": 0.95, "T_START_S": 1e-6, "TAU_S": 0.3e-6}
+    names.update(values)
+    path = tmp_path / "case.svh"
+    path.write_text("".join(f"localparam real CAPMON_{key} = {value!r};\n" for key, value in names.items()))
+    return path
+
+
+def test_model_in_icarus_follows_its_equations(tmp_path):
+    f0, f_plus, f_minus = model.icarus_frequencies(model_root(), params_file(tmp_path), 0.01, tmp_path)
+    assert f0 == pytest.approx(11e6, rel=1e-9)
+    for dcc, f in ((0.01, f_plus), (-0.01, f_minus)):
+        expected = 11e6 * ((50 * (1 + dcc) + 8) / 58) ** (1.3 * 0.95)
+        assert f == pytest.approx(expected, rel=1e-7)
+
+
+def test_model_in_icarus_fails_without_parameters(tmp_path):
+    with pytest.raises(model.FitError):
+        model.icarus_frequencies(model_root(), tmp_path / "missing.svh", 0.01, tmp_path)
+    # a dead ring gives no frequency, which must fail rather than read as zero
+    with pytest.raises(model.FitError):
+        model.icarus_frequencies(model_root(), params_file(tmp_path, F0_HZ=0.0), 0.01, tmp_path)
+
+
+def model_root():
+    from pathlib import Path
+    return Path(__file__).resolve().parents[1]

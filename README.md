@@ -43,6 +43,9 @@ wire loads. The ring and its output inverters run from a rail of their own behin
 4.2 pF of MOS decap, which keeps the clock's bounce on VDD from pulling the ring onto
 50/N MHz; only the VBP mirror leg draws from VDD directly.
 
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), tells you how to use the macro and
+its sequencer and gives the electrical table and curves over corners.
+
 ![capmon_core layout](doc/layout_core.png)
 
 ## Ports
@@ -246,7 +249,7 @@ On a fresh machine these two commands install what the project needs and run its
 the whole sign-off:
 
 ```
-python3 -m pip install -e ".[test]"
+python3 -m pip install -e ".[test,plot]"
 make ci
 ```
 
@@ -255,7 +258,9 @@ function testbench at tt and prints f1, f2 and alpha_select. `make test` runs th
 tests of the measurement package alone, and `make gmid` writes the kit's gm/ID tables to
 `build/gmid`. `make model-params` reruns the `model_fit` testbench at each corner and
 rewrites `model/params/`, and `make model-sweep` writes the model's record over dC/C from
--10% to +10%. `make crossings`, outside CI, runs the blocks and the function testbench at
+-10% to +10%. `make datasheet LABEL="CI run of commit ..."` types the datasheet's tables and
+draws its plots into `doc/` from the sign-off run in `build/signoff`, and `make ci` ends by
+doing the same into `build/datasheet`, so that a run the script cannot read fails. `make crossings`, outside CI, runs the blocks and the function testbench at
 the crossings of the process, supply and temperature ends, and the start-up testbench
 under mismatch, and types out the tables that the crossings record in `doc/` quotes; it exits
 non-zero while any figure there misses or is missing.
@@ -271,7 +276,7 @@ non-zero while any figure there misses or is missing.
 | `model/` | the real-number model, its frequency testbench and one parameter file per corner |
 | `rtl/` | the measurement sequencer `capmon_seq` and its Icarus testbenches |
 | `flow/` | the OpenROAD flow script, its configuration and constraints for `capmon_seq` |
-| `scripts/` | gm/ID sweep of the kit's devices, testbench timing report, results tables, model parameter files and model sweep |
+| `scripts/` | gm/ID sweep of the kit's devices, testbench timing report, results tables, model parameter files, model sweep, datasheet plots and tables |
 | `signoff/` | `capmon.toml` for the macro, `capmon_core.toml` for the drawn core, `capmon_clkgen.toml` for the drawn clock generator, the copies of the locked limits, and `pending` |
 | `tests/` | pytest suite, its generated inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design review table, design notes, the crossings record and the layout picture |
+| `doc/` | datasheet with its plots and generated tables, design review table, design notes, the crossings record, the model's sweep record and the layout picture |
