@@ -1,4 +1,4 @@
-.. written by scripts/datasheet.py from /tmp/fresh8/main/build/signoff (CI run of commit 89c2795), build/signoff/capmon.sim.model, build/signoff/model_ss_cold, build/signoff/model_ff_hot, build/signoff/model_params_tt, build/signoff/model_params_ss_cold, build/signoff/model_params_ff_hot, build/signoff/capmon.sim.sequencer, build/signoff/capmon.sim.flow, build/signoff/capmon.sim.whole, build/signoff/whole_ss_cold, build/signoff/whole_ff_hot (single-corner signoff sim runs of the uncommitted work tree on commits d0be69f and 61633b4)
+.. written by scripts/datasheet.py from build/signoff (CI run of commit 49a5e52)
 
 .. |model_sweep| replace:: commit 4074a74
 .. |model_params| replace:: at commit d0be69f with local changes
@@ -11,14 +11,14 @@
 .. |example_resolution| replace:: 0.038%
 .. |core_size| replace:: 88.1 um by 74.1 um
 .. |clkgen_size| replace:: 44.1 um by 12.5 um
-.. |linearity_run| replace:: CI run of commit 89c2795
-.. |alpha_run| replace:: CI run of commit 89c2795
-.. |alpha_model_run| replace:: single-corner signoff sim runs of the uncommitted work tree on commits d0be69f and 61633b4
-.. |startup_run| replace:: CI run of commit 89c2795
-.. |step_run| replace:: CI run of commit 89c2795
-.. |model_run| replace:: single-corner signoff sim runs of the uncommitted work tree on commits d0be69f and 61633b4
+.. |linearity_run| replace:: CI run of commit 49a5e52
+.. |alpha_run| replace:: CI run of commit 49a5e52
+.. |alpha_model_run| replace:: CI run of commit 49a5e52
+.. |startup_run| replace:: CI run of commit 49a5e52
+.. |step_run| replace:: CI run of commit 49a5e52
+.. |model_run| replace:: CI run of commit 49a5e52
 
-Every figure in these tables is from run A, the CI run of commit 89c2795, and run B, single-corner signoff sim runs of the uncommitted work tree on commits d0be69f and 61633b4. Min and Max are the smallest and largest value over the three corners, and Typ gives every value at tt. The sequencer and flow rows come from one run each. The Source column says what the testbench simulates, and the Status column judges the row against its limit in the specification or the project's own rows.
+Every figure in these tables is from the CI run of commit 49a5e52. Min and Max are the smallest and largest value over the three corners, and Typ gives every value at tt. The sequencer and flow rows come from one run each. The Source column says what the testbench simulates, and the Status column judges the row against its limit in the specification or the project's own rows.
 
 .. list-table:: Electrical characteristics
    :header-rows: 1
@@ -41,7 +41,7 @@ Every figure in these tables is from run A, the CI run of commit 89c2795, and ru
      - at least 0.9
      - met
      - extracted core and clock generator, schematic ring
-     - function (run A)
+     - function
    * - Sensitivity at dC/C of +1% and -1% (``alpha``)
      - 1.001
      - 1.128 to 1.136
@@ -50,7 +50,7 @@ Every figure in these tables is from run A, the CI run of commit 89c2795, and ru
      - at least 0.9, stretch 1.2 at tt
      - met, stretch missed
      - extracted core and clock generator, schematic ring
-     - alpha (run A)
+     - alpha
    * - Spread of the step sensitivity, dC/C from -2% to +2% (``linearity``)
      - 1.174
      - 2.031
@@ -59,7 +59,7 @@ Every figure in these tables is from run A, the CI run of commit 89c2795, and ru
      - at most 10
      - met
      - extracted core and clock generator, schematic ring
-     - linearity (run A)
+     - linearity
    * - Spread of the step sensitivity on 50/N MHz, dC/C from -1% to +1% (``subharmonic``)
      - 3.02
      - 3.02
@@ -68,7 +68,7 @@ Every figure in these tables is from run A, the CI run of commit 89c2795, and ru
      - at most 10
      - met
      - extracted core and clock generator, schematic ring
-     - linearity (run A)
+     - linearity
    * - Equal-pair offset referred to C, no mismatch (``offset``)
      - tt only
      - 0.0009314
@@ -77,7 +77,7 @@ Every figure in these tables is from run A, the CI run of commit 89c2795, and ru
      - at most 0.3, stretch 0.1 at tt
      - met, stretch met
      - extracted core and clock generator
-     - offset (run A)
+     - offset
    * - Offset from transistor mismatch, mean - 3 sigma to mean + 3 sigma (``offset_mismatch``)
      - -0.1456
      - -0.1026 to 0.08922
@@ -86,7 +86,7 @@ Every figure in these tables is from run A, the CI run of commit 89c2795, and ru
      - -0.5 to 0.5
      - met
      - extracted core and clock generator
-     - offset (run A)
+     - offset
    * - Ring frequency, dC/C from -1% to +1% (``frequency``)
      - 7.796
      - 11.52 to 11.79
@@ -95,7 +95,7 @@ Every figure in these tables is from run A, the CI run of commit 89c2795, and ru
      - 3 to 30
      - met
      - extracted core and clock generator, schematic ring
-     - alpha (run A)
+     - alpha
    * - Start-up to within 10% of the final frequency (``startup``)
      - 0
      - 0 to 2.808
@@ -104,7 +104,7 @@ Every figure in these tables is from run A, the CI run of commit 89c2795, and ru
      - at most 4
      - met
      - extracted core and clock generator, schematic ring
-     - startup (run A)
+     - startup
    * - Overshoot after a SEL step (``stability``)
      - 0.2075
      - 0.2075
@@ -113,7 +113,7 @@ Every figure in these tables is from run A, the CI run of commit 89c2795, and ru
      - at most 20
      - met
      - extracted core and clock generator, schematic ring
-     - function (run A)
+     - function
    * - Time to 63% of the step after SEL (``function.loop_tau_us``)
      - 0.588
      - 0.6563
@@ -122,7 +122,7 @@ Every figure in these tables is from run A, the CI run of commit 89c2795, and ru
      - none
      - no limit
      - extracted core and clock generator, schematic ring
-     - function (run A)
+     - function
    * - Change of f2 with the SEL edge in PH2 instead of PH1 (``sel_phase``)
      - 1.01
      - 1.01
@@ -131,7 +131,7 @@ Every figure in these tables is from run A, the CI run of commit 89c2795, and ru
      - at most 100
      - met
      - extracted core and clock generator, schematic ring
-     - function (run A)
+     - function
    * - Change between the last two 20-period windows (``settle_function``)
      - 5.076
      - 5.229
@@ -140,7 +140,7 @@ Every figure in these tables is from run A, the CI run of commit 89c2795, and ru
      - at most 20
      - met
      - extracted core and clock generator, schematic ring
-     - function (run A)
+     - function
    * - Supply power at 1.8 V and 27 C (``power``)
      - 56.69
      - 56.98
@@ -149,7 +149,7 @@ Every figure in these tables is from run A, the CI run of commit 89c2795, and ru
      - at most 150
      - met
      - extracted core and clock generator, schematic ring
-     - power (run A)
+     - power
    * - Bias current with C1 selected (``core.bias_ua``)
      - 0.3803
      - 0.4435
@@ -158,16 +158,16 @@ Every figure in these tables is from run A, the CI run of commit 89c2795, and ru
      - none
      - no limit
      - extracted core and clock generator
-     - core (run A)
+     - core
    * - Model alpha against the transistors (``model_agreement``)
      - 0.1466
      - 0.1466
-     - 0.9951
+     - 0.7365
      - %
      - at most 10
      - met
      - model against extracted core and clock generator, schematic ring
-     - model (run B)
+     - model
 
 .. list-table:: Blocks, layout and simulator
    :header-rows: 1
@@ -190,7 +190,7 @@ Every figure in these tables is from run A, the CI run of commit 89c2795, and ru
      - at least 0.5
      - met
      - extracted clock generator
-     - clkgen (run A)
+     - clkgen
    * - Largest non-overlap of PH1 and PH2 (``nonoverlap_max``)
      - 0.7874
      - 1.083
@@ -199,7 +199,7 @@ Every figure in these tables is from run A, the CI run of commit 89c2795, and ru
      - at most 2
      - met
      - extracted clock generator
-     - clkgen (run A)
+     - clkgen
    * - Ring transfer dln f/dln I (``ring_gain``)
      - 0.8945
      - 0.9684
@@ -208,7 +208,7 @@ Every figure in these tables is from run A, the CI run of commit 89c2795, and ru
      - at least 0.9
      - missed at ff_hot
      - schematic ring
-     - ring (run A)
+     - ring
    * - 50 MHz ripple on the starve current (``ring_ripple``)
      - 2.46e-5
      - 2.46e-5
@@ -217,7 +217,7 @@ Every figure in these tables is from run A, the CI run of commit 89c2795, and ru
      - at most 0.0001
      - missed at ss_cold
      - schematic ring
-     - ring (run A)
+     - ring
    * - Start-up leg current left over, share of the bias (``startup_leg``)
      - 0.0004311
      - 0.2327
@@ -226,7 +226,7 @@ Every figure in these tables is from run A, the CI run of commit 89c2795, and ru
      - at most 1000
      - met
      - extracted core and clock generator
-     - core (run A)
+     - core
    * - Change of f when the maximum time step is halved (``timestep``)
      - tt only
      - 4556
@@ -235,7 +235,7 @@ Every figure in these tables is from run A, the CI run of commit 89c2795, and ru
      - at most 20
      - missed at tt
      - extracted core and clock generator, schematic ring
-     - function (run A)
+     - function
    * - Equal-pair offset, drawn core configuration (``offset`` of capmon_core)
      - tt only
      - 0.005024
@@ -244,7 +244,7 @@ Every figure in these tables is from run A, the CI run of commit 89c2795, and ru
      - at most 0.3
      - met
      - extracted core and clock generator
-     - offset (run A)
+     - offset
    * - Coupling of phase and select lines to the top plates, referred to C (``coupling`` of capmon_core)
      - tt only
      - 6e-5
@@ -253,7 +253,7 @@ Every figure in these tables is from run A, the CI run of commit 89c2795, and ru
      - at most 0.05
      - met
      - extracted core
-     - coupling (run A)
+     - coupling
    * - Model alpha from the block fits (``model_fit_alpha``)
      - 1.014
      - 1.13 to 1.134
@@ -262,7 +262,7 @@ Every figure in these tables is from run A, the CI run of commit 89c2795, and ru
      - at least 0.9
      - met
      - model fitted to extracted core and clock generator, schematic ring
-     - model_fit (run B)
+     - model_fit
 
 .. list-table:: Sequencer
    :header-rows: 1
@@ -285,7 +285,7 @@ Every figure in these tables is from run A, the CI run of commit 89c2795, and ru
      - at most 0
      - met
      - model, sequencer RTL in Icarus
-     - sequencer (run B)
+     - sequencer
    * - Unknown output bits after reset (``sequencer_reset``)
      - one run
      - 0
@@ -294,7 +294,7 @@ Every figure in these tables is from run A, the CI run of commit 89c2795, and ru
      - at most 0
      - met
      - model, sequencer RTL in Icarus
-     - sequencer (run B)
+     - sequencer
    * - N1 and N2 against the OUT edges, whole circuit (``whole_counts``)
      - 0
      - 0
@@ -303,7 +303,7 @@ Every figure in these tables is from run A, the CI run of commit 89c2795, and ru
      - at most 0
      - met
      - extracted core and clock generator, schematic ring, sequencer RTL
-     - whole (run B)
+     - whole
    * - Violations after routing (``flow_routed``)
      - one run
      - 0
@@ -312,7 +312,7 @@ Every figure in these tables is from run A, the CI run of commit 89c2795, and ru
      - at most 0
      - met
      - sequencer layout from OpenROAD
-     - flow (run B)
+     - flow
    * - Setup slack, slow corner, 5% derate (``flow_setup_slow``)
      - one run
      - 8.204
@@ -321,7 +321,7 @@ Every figure in these tables is from run A, the CI run of commit 89c2795, and ru
      - at least 0
      - met
      - sequencer layout from OpenROAD
-     - flow (run B)
+     - flow
    * - Hold slack, slow corner, 5% derate (``flow_hold_slow``)
      - one run
      - 0.1314
@@ -330,7 +330,7 @@ Every figure in these tables is from run A, the CI run of commit 89c2795, and ru
      - at least 0
      - met
      - sequencer layout from OpenROAD
-     - flow (run B)
+     - flow
    * - Setup slack, fast corner, 5% derate (``flow_setup_fast``)
      - one run
      - 9.483
@@ -339,7 +339,7 @@ Every figure in these tables is from run A, the CI run of commit 89c2795, and ru
      - at least 0
      - met
      - sequencer layout from OpenROAD
-     - flow (run B)
+     - flow
    * - Hold slack, fast corner, 5% derate (``flow_hold_fast``)
      - one run
      - 0.0893
@@ -348,7 +348,7 @@ Every figure in these tables is from run A, the CI run of commit 89c2795, and ru
      - at least 0
      - met
      - sequencer layout from OpenROAD
-     - flow (run B)
+     - flow
 
 Rows not met:
 

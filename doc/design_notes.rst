@@ -1072,7 +1072,8 @@ Over dC/C of -10% to +10% the curvature of ln I against ln C is small, so the fi
 against Cp: at tt it gave n 1.71 and Cp 26.7 fF (``signoff sim`` of ``model``), where the
 extracted top plate holds 7.98 fF. Only the slope n C0/(C0 + Cp) at C0 matters for the
 model's alpha, and it agreed with the macro's to 0.56% at tt, 0.42% at ss_cold and 1.0%
-at ff_hot (``signoff sim`` of ``model`` at each corner). Cp stands for every charge that
+at ff_hot (``signoff sim`` of ``model`` at each corner), and to 0.15%, 0.73% and 0.74% in
+the CI run of 49a5e52, after the macro's second point was cut to one window. Cp stands for every charge that
 does not scale with C, not for a drawn capacitance.
 
 Whole circuit with the sequencer in d_cosim
@@ -1098,3 +1099,62 @@ ngspice, met four faults, each in the testbench or its wrapper. None changed the
   transient stopped once the sequencer raises done, the run at tt fell from 343 to 154
   CPU s, and its counts still matched the waveform (N1 12 and then 11, since the changed
   steps moved the ring's phase at the gate edges).
+
+CPU of the model, logic and whole-circuit testbenches
+-----------------------------------------------------
+
+Before they went into CI, the new testbenches were timed one corner at a time with
+``signoff sim``, beside other runs on the 8 cores. The clean-clone CI run of commit
+49a5e52 then measured them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Runs
+     - ``signoff sim``, CPU s a run
+     - CI run of 49a5e52, CPU s
+   * - ``model`` (core fit, three ring points, the macro at +1% and -1%)
+     - 3
+     - 289 to 393
+     - 1,001
+   * - ``model_fit`` (core fit, three ring points, Icarus)
+     - 3
+     - 103 to 135
+     - 344
+   * - ``whole`` (macro with the sequencer in d_cosim)
+     - 3
+     - 154 to 176
+     - 494
+   * - ``sequencer`` (24 Icarus runs)
+     - 1
+     - 15
+     - 12 s wall
+   * - ``flow`` (stock flow, two OpenSTA sessions)
+     - 1
+     - 269 CPU s, 191 s wall, on 2 cores
+     - 274 s wall
+   * - planted faults of ``signoff/capmon.toml`` (clock generator, select gates, sequencer)
+     - 3
+     -
+     - 183 s wall
+
+The whole run took 3,481 s (58 minutes), against 3,250 s for commit 89c2795, which had
+none of these testbenches. The other testbenches read within 10% of their CPU in that run
+(offset 5,920 against 6,560 s, linearity 9,724 against 9,904 s). The model testbench's
+macro runs its second point with one window and a 20 ppm remainder, which the 10%
+agreement allows, and the fit's core runs at reltol 1e-3 with one window a point. The
+30-minute aim still needs the steps listed under "CPU ledger".
+
+Planted faults of the model and the sequencer
+---------------------------------------------
+
+The circuit fault that moves a figure of the model draws the PMOS halves of the select
+gates 10 um wide instead of 1 um, in a patched copy of the layout script. In the CI run of
+49a5e52 the ``model_fit`` testbench on that copy read the model's alpha at 0.71 to 0.78
+over the three corners, against 1.01 to 1.13 on the product, with the fitted Cp at 38 to
+58 fF against 17 to 27 fF, so row ``model_fit_alpha`` (at least 0.9) fails at every corner.
+The bias current rose too (0.97 uA against 0.46 uA at ff_hot), and the ring there ran at
+33 MHz. The first width tried was the one kept. The logic fault swaps the sign of the
+difference. The sequencer testbench failed 51 checks on it in the same run, and only the
+runs whose two counts are equal pass it.

@@ -218,8 +218,9 @@ later ones from the extracted core where they name it. "CI run" means the sign-o
        bits, so a production gate of 15,000 cycles (300 us) fits with margin. The planted
        logic fault swaps the sign of the difference.
      - Row ``sequencer_bench`` (24 runs over the three parameter files, including a gate of
-       15,000 cycles that counts 2,367 and 2,419 edges at ss_cold). Fault ``seq_diff_sign``,
-       50 failed checks on the patched copy. In the whole circuit, row ``whole_counts``
+       15,000 cycles that counts 2,387 and 2,441 edges at ss_cold with C2 = C1 + 2%, CI run
+       of 49a5e52). Fault ``seq_diff_sign``, 51 failed checks on the patched copy in that
+       run. In the whole circuit, row ``whole_counts``
        compares the sequencer's N1 and N2 with OUT's edges in the waveform between the
        same gate edges, at every corner.
    * - DR-19

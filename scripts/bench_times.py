@@ -22,8 +22,9 @@ def main():
     for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
         spans = []
         cpu = 0.0
-        for run in sorted(path for path in bench.rglob("*") if path.is_dir()):
-            files = [path for path in run.iterdir() if path.is_file()]
+        # each corner or sample is one folder under the testbench, and a flow keeps its own below it
+        for run in sorted(path for path in bench.iterdir() if path.is_dir()):
+            files = [path for path in run.rglob("*") if path.is_file()]
             if not files:
                 continue
             times = [path.stat().st_mtime for path in files]
@@ -33,7 +34,7 @@ def main():
         if not spans:
             continue
         total += sum(spans)
-        cpu_text = f"{cpu:14.0f}" if cpu else f"{'(plain deck)':>14}"
+        cpu_text = f"{cpu:14.0f}" if cpu else f"{'(none printed)':>14}"
         print(f"{bench.name:<12} {len(spans):5d} {sum(spans):12.0f} {max(spans):16.0f} {cpu_text}")
     print(f"{'all':<12} {'':5} {total:12.0f}")
 

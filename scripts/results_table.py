@@ -23,16 +23,23 @@ def deck_cells(deck):
     return sorted(found)
 
 
+# command testbenches that simulate no transistors, and what they run instead
+LOGIC = {"sequencer": "RTL and the model in Icarus", "flow": "RTL through the stock flow"}
+
+
 def source(spec, cells, drawn):
     """Whether a row's testbench simulates a drawn cell's extraction or schematics only."""
     bench = spec.get("figure", "").partition(".")[0]
+    if bench in LOGIC:
+        return LOGIC[bench]
     # a testbench without a cell list reads every cell
     listed = cells.get(bench)
     used = sorted(drawn) if not listed else [cell for cell in listed if cell in drawn]
+    model = ", and the real-number model in Icarus" if bench.startswith("model") else ""
     if not used:
-        return "schematic"
+        return f"schematic{model}"
     rest = ", other cells schematic" if not listed or len(used) < len(listed) else ""
-    return f"extracted {', '.join(used)}{rest}"
+    return f"extracted {', '.join(used)}{rest}{model}"
 
 
 def main():

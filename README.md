@@ -4,7 +4,7 @@ capmon is a MIM capacitor-mismatch monitor for SKY130, a hard macro for an optic
 receiver chip. It turns the mismatch between two 50 fF `cap_mim_m3_1` capacitors into a
 shift of a ring-oscillator frequency, so that production test can track the matching of
 the receiver's capacitor DACs. A switched-capacitor beta-multiplier sets a bias current of
-about 0.34 uA at tt (core testbench, CI run below) from the selected capacitor, switched at 50 MHz, and a current-starved ring
+about 0.44 uA at tt (core testbench, CI run below) from the selected capacitor, switched at 50 MHz, and a current-starved ring
 oscillator runs at a frequency set by that current. With SEL low the bias runs on C1, with
 SEL high on C2, and the fractional frequency difference divided by the sensitivity alpha
 reads dC/C.
@@ -60,15 +60,19 @@ its sequencer and gives the electrical table and curves over corners.
 
 ## Results
 
-Every figure below is from ngspice with the kit's models, in the CI sign-off run of commit
-1690813 (`.ci/run` in a clean clone with an empty HOME, which runs `signoff run` on the
-three configurations). `scripts/results_table.py` typed the tables out from that run's
+Every figure below is from the CI sign-off run of commit 49a5e52 (`.ci/run` in a clean
+clone with an empty HOME, which runs `signoff run` on the three configurations), from
+ngspice with the kit's models unless its Source says otherwise. `scripts/results_table.py` typed the tables out from that run's
 `values.csv` of each configuration. Each cell is the worst value at that corner (the range,
 for a row with two bounds), and each row names its testbench in the configuration. The
 Source column says what the testbench simulates: the whole-macro testbenches read the
 extractions of the drawn core and clock generator, with capacitance only, and the
 schematics of the ring and the kit's logic cells. offset_mismatch is the mean and 3 sigma
-of 30 seeded samples at each corner. Rows after power are the project's own budgets.
+of 30 seeded samples at each corner. Rows after power up to flow_hold_fast are the
+specification's model and logic rows, and the rows after them are the project's own:
+whole_counts for the whole circuit with its sequencer, model_fit_alpha, which the planted
+select-gate fault moves, and the budgets. The sequencer and flow rows come from one run
+each, shown under tt.
 
 `signoff/capmon.toml`:
 
@@ -86,6 +90,16 @@ of 30 seeded samples at each corner. Rows after power are the project's own budg
 | startup | 2.808 | 2.431 | 1.919 | at most 4 | us | extracted capmon_clkgen, capmon_core, other cells schematic |
 | stability | 0.2075 | 0.2476 | 0.2814 | at most 20 | % | extracted capmon_core, capmon_clkgen, other cells schematic |
 | power | 56.98 | 58.2 | 56.69 | at most 150 | uW | extracted capmon_clkgen, capmon_core, other cells schematic |
+| model_agreement | 0.1466 | 0.7251 | 0.7365 | at most 10 | % | extracted capmon_core, capmon_clkgen, other cells schematic, and the real-number model in Icarus |
+| sequencer_bench | 0 |  |  | at most 0 |  | RTL and the model in Icarus |
+| sequencer_reset | 0 |  |  | at most 0 |  | RTL and the model in Icarus |
+| flow_routed | 0 |  |  | at most 0 |  | RTL through the stock flow |
+| flow_setup_slow | 8.204 |  |  | at least 0 | ns | RTL through the stock flow |
+| flow_hold_slow | 0.1314 |  |  | at least 0 | ns | RTL through the stock flow |
+| flow_setup_fast | 9.483 |  |  | at least 0 | ns | RTL through the stock flow |
+| flow_hold_fast | 0.0893 |  |  | at least 0 | ns | RTL through the stock flow |
+| whole_counts | 0 | 0 | 0 | at most 0 |  | extracted capmon_core, capmon_clkgen, other cells schematic |
+| model_fit_alpha | 1.13 | 1.121 | 1.014 | at least 0.9 |  | extracted capmon_core, capmon_clkgen, other cells schematic, and the real-number model in Icarus |
 | startup_leg | 0.2327 | 0.0004311 | 22.35 | at most 1000 | ppm | extracted capmon_core, capmon_clkgen, other cells schematic |
 | subharmonic | 3.02 | 9.407 | 9.581 | at most 10 | % | extracted capmon_core, capmon_clkgen, other cells schematic |
 | sel_phase | 1.01 | 12.95 | 1.838 | at most 100 | ppm | extracted capmon_core, capmon_clkgen, other cells schematic |
@@ -117,13 +131,13 @@ row reads as met, but its margin at ss_cold and ff_hot lies within a swing of ab
 that the simulator's time steps put on the ring, as the design notes show. The crossings
 record lists the misses at the crossings of the ranges.
 
-The run took 51 minutes on 8 cores (3,063 s from the Python tests to the last
-configuration), against the limit of 60 and the aim of 30, and the clean-clone run of
-89c2795, which read the same figures, 54 minutes, and its testbenches of
-`signoff/capmon.toml` took 20,190 ngspice CPU s and 2,360 s of plain decks, against 33,700 s in
-the run of 4e5fd13. The saving comes from running no more ngspice processes than there are
-cores, and no figure changed with it. The CPU ledger in the design notes gives the measured
-cost of each testbench and the steps that would bring it down further.
+The run took 58 minutes on 8 cores (3,481 s from the Python tests to the datasheet check),
+against the limit of 60 and the aim of 30. Its testbenches of `signoff/capmon.toml` took
+21,633 ngspice CPU s and about 2,700 s of plain decks and logic runs, and the three planted
+faults of that configuration 183 s. The model, model_fit and whole testbenches
+added 1,839 ngspice CPU s to the run of 89c2795, which took 54 minutes, and the flow 274 s
+of wall time on two cores. The CPU ledger in the design notes gives the measured cost of each testbench
+and the steps that would bring it down further.
 
 ## Testbenches
 
