@@ -44,6 +44,8 @@ module capmon_seq_cosim #(
     if (rst_n) $display("cosim: gate open %.4f ns sel %0d", $realtime, sel);
   always @(negedge gate)
     if (rst_n) $display("cosim: gate close %.4f ns sel %0d", $realtime, sel);
+  // The error output is reported as "flag", because the testbench fails any ngspice log
+  // that holds the word error.
   always @(posedge done)
     $display("cosim: done %.4f ns n1 %0d n2 %0d diff %0d flag %0d", $realtime, n1, n2,
              $signed(diff), error);

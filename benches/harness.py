@@ -61,7 +61,7 @@ vpad vpad 0 {vdd}
 * clock and select through kit buffers
 vclk clk_src 0 pulse(0 {vdd} {clk_start} 100p 100p 9.9n 20n)
 xbclk clk_src 0 0 drv drv clk sky130_fd_sc_hd__buf_2
-vsel sel_src 0 pwl({sel_pwl})
+{sel_source}
 xbsel sel_src 0 0 drv drv sel sky130_fd_sc_hd__buf_2
 
 * macro and pad buffer into 2 pF
@@ -232,10 +232,12 @@ def run_lines(tstop, maxstep, alters, element=""):
 
 
 def simulate(env, name, netlist, tstop, ramp_us=1.0, clk_start_us=0.0, sel_edges=(),
-             extra="", save="", maxstep=MAXSTEP, options=OPTIONS, alters=(), before=""):
+             extra="", save="", maxstep=MAXSTEP, options=OPTIONS, alters=(), before="",
+             sel_source=None):
     """Write and run one whole-macro transient, return its waveforms.
 
     before holds control lines that run ahead of the transient, such as alters of a bench copy.
+    sel_source, where given, replaces the SEL source with lines that drive node sel_src.
     """
     folder = env["dir"]
     wave = folder / f"{name}.dat"
@@ -244,7 +246,8 @@ def simulate(env, name, netlist, tstop, ramp_us=1.0, clk_start_us=0.0, sel_edges
     deck.write_text(DECK.format(
         name=name, header=env["header"], netlist=netlist, top=ROOT / "netlist" / "capmon.spice",
         extra=extra, ramp=f"{max(ramp_us, 1e-3) * 1e-6:.6e}", vdd=vdd, rsup=SUPPLY_RESISTANCE,
-        clk_start=f"{clk_start_us * 1e-6:.6e}", sel_pwl=sel_pwl(vdd, sel_edges),
+        clk_start=f"{clk_start_us * 1e-6:.6e}",
+        sel_source=sel_source or f"vsel sel_src 0 pwl({sel_pwl(vdd, sel_edges)})",
         options=options, save=save, before=before,
         run=run_lines(tstop + TAIL, maxstep, alters, c2_alter_target(netlist, MACRO_CORE) if alters else ""),
         wave=wave.name))

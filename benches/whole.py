@@ -18,53 +18,21 @@ START = 0.6e-6
 # Each handshake takes about six ring periods, 1 us at the slowest corner.
 HANDSHAKE = 1.0e-6
 
-DECK = """* capmon whole circuit with its sequencer testbench
-.include {header}
-.include {netlist}
-.include {top}
-
-* supplies through a small series resistance
-vsup sup 0 pwl(0 0 1u {vdd})
-rsup sup vdd {rsup}
-vdrv drv 0 pwl(0 0 1u {vdd})
-vpad vpad 0 {vdd}
-
-* clock through a kit buffer
-vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 9.9n 20n)
-xbclk clk_src 0 0 drv drv clk sky130_fd_sc_hd__buf_2
-
-* sequencer in Icarus, SEL back through a kit buffer
-* One threshold and no band between, since a level inside the band reads X and each
-* edge through it gave the sequencer two rising edges. The delays are 1 ps, so gate and
-* ring edges keep the order they have in the waveform.
-.model to_logic adc_bridge(in_low={level} in_high={level} rise_delay=1e-12 fall_delay=1e-12)
+# SEL comes from the sequencer in Icarus, through the testbench's usual kit buffer.
+# One threshold and no band between, since a level inside the band reads X and each edge
+# through it gave the sequencer two rising edges. The delays are 1 ps, so gate and ring
+# edges keep the order they have in the waveform.
+SEQUENCER = """.model to_logic adc_bridge(in_low={level} in_high={level} rise_delay=1e-12 fall_delay=1e-12)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=200p t_fall=200p)
 .model sequencer d_cosim simulation="ivlng" sim_args=["{image}"]
 aclk [clk pad] [clk_logic ring_logic] to_logic
 aseq [clk_logic ring_logic] [sel_logic gate_logic done_logic error_logic] sequencer
-asel [sel_logic gate_logic done_logic] [sel_src gate done] to_analog
-xbsel sel_src 0 0 drv drv sel sky130_fd_sc_hd__buf_2
+asel [sel_logic gate_logic done_logic] [sel_src gate done] to_analog"""
 
-* macro and pad buffer into 2 pF
-xdut vdd 0 clk sel out capmon
-xpad out 0 0 vpad vpad pad sky130_fd_sc_hd__buf_16
-cpad pad 0 2p
-
-.control
-set num_threads=1
-* ngspice cuts trtol from 7 to 1 for the whole circuit once it holds an XSPICE device,
-* which doubled the CPU of the macro. The bridges and the sequencer need no such step.
-set xtrtol=7
-set wr_singlescale
-set wr_vecnames
-option {options}
-save v(pad) v(sel) v(gate) v(done)
-stop when v(done) > {level}
-tran 0.1n {tstop:.6e} 0 {maxstep}
-wrdata {wave} v(pad) v(sel) v(gate)
-.endc
-.end
-"""
+# ngspice cuts trtol from 7 to 1 for the whole circuit once it holds an XSPICE device,
+# which doubled the CPU of the macro. The bridges and the sequencer need no such step.
+BEFORE = """set xtrtol=7
+stop when v(done) > {level}"""
 
 GATE = re.compile(r"cosim: gate (open|close) ([\d.]+) ns sel (\d)")
 DONE = re.compile(r"cosim: done ([\d.]+) ns n1 (\d+) n2 (\d+) diff (-?\d+) flag (\d)")
@@ -80,17 +48,18 @@ def rtl_parameter(name):
 
 
 def compile_sequencer(folder):
-    for tool in ("iverilog",):
-        if shutil.which(tool) is None:
-            raise harness.BenchError(f"{tool} is not installed")
+    if shutil.which("iverilog") is None:
+        raise harness.BenchError("iverilog is not installed")
     image = folder / "whole_seq.vvp"
     # the wrapper goes first, so that its timescale covers the sequencer too
-    subprocess.run(["iverilog", "-g2012", "-o", str(image),
-                    f"-Pcapmon_seq_cosim.GATE_CYCLES={GATE_CYCLES}",
-                    f"-Pcapmon_seq_cosim.RESET_NS={RESET_NS}",
-                    str(harness.ROOT / "benches" / "capmon_seq_cosim.sv"),
-                    str(harness.ROOT / "rtl" / "capmon_seq.sv")],
-                   check=True, capture_output=True, text=True)
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(image),
+                            f"-Pcapmon_seq_cosim.GATE_CYCLES={GATE_CYCLES}",
+                            f"-Pcapmon_seq_cosim.RESET_NS={RESET_NS}",
+                            str(harness.ROOT / "benches" / "capmon_seq_cosim.sv"),
+                            str(harness.ROOT / "rtl" / "capmon_seq.sv")],
+                           capture_output=True, text=True)
+    if build.returncode != 0:
+        raise harness.BenchError(f"iverilog failed on the sequencer:\n{build.stdout}{build.stderr}")
     return image
 
 
@@ -107,14 +76,10 @@ def main():
     first_gate = START + max(settle_reset, settle_select) * cycle
     tstop = first_gate + 2 * (GATE_CYCLES * cycle + HANDSHAKE) + settle_select * cycle + 0.3e-6
 
-    vdd = env["vdd"]
-    wave = folder / "whole.dat"
-    (folder / "whole.sp").write_text(DECK.format(
-        header=env["header"], netlist=cells, top=harness.ROOT / "netlist" / "capmon.spice", vdd=vdd,
-        rsup=harness.SUPPLY_RESISTANCE, level=harness.threshold(env), image=image,
-        options=harness.FAST_OPTIONS, tstop=tstop + harness.TAIL, maxstep=harness.MAXSTEP,
-        wave=wave.name))
-    harness.run_ngspice(folder, "whole")
+    level = harness.threshold(env)
+    data = harness.simulate(env, "whole", cells, tstop, save="v(sel) v(gate) v(done)",
+                            options=harness.FAST_OPTIONS, before=BEFORE.format(level=level),
+                            sel_source=SEQUENCER.format(level=level, vdd=env["vdd"], image=image))
     log = (folder / "whole.log").read_text(errors="replace")
 
     # gate edges and counts as the sequencer reported them
@@ -132,8 +97,7 @@ def main():
         raise harness.BenchError(f"expected one gate with C1 and one with C2, got {edges}")
 
     # OUT's rising edges in the waveform between the same gate edges
-    data = harness.read_wrdata(wave, breakpoints=True)
-    rising = measure.crossings(data["time"], data["v(pad)"], harness.threshold(env))
+    rising = measure.crossings(data["time"], data["v(pad)"], level)
     counted = [int(np.count_nonzero((rising > start) & (rising <= stop)))
                for (start, _), (stop, _) in zip(opens, closes)]
     print(f"whole: sequencer n1 {n1} n2 {n2} diff {diff}, waveform {counted[0]} and {counted[1]}",

@@ -72,7 +72,9 @@ that arrives in PH2 acts at the next PH1. The select gates therefore change only
 switched node is held at VDD, never while a capacitor shares its charge with the bias, and
 the settled frequency hardly depends on the phase of the SEL edge (row ``sel_phase``).
 After a SEL edge the frequency holds for about 0.3 us, makes 88% of its step by 1 us and
-then settles with a time constant of about 0.26 us, as the step response below shows. The
+then settles with a time constant of about 0.26 us (function testbench at each corner on
+the extracted core and clock generator, the figures behind the testbenches' waits), as the
+step response below shows for the CI run. The
 sequencer waits 2.16 us after each change of SEL before its gate opens. After the supply
 ramp or the clock's start, the ring reaches 90% of its final frequency within 4 us (row
 ``startup``). The testbenches take their first window about 6 us after the later of the
@@ -163,8 +165,9 @@ when a step of the handshake takes longer than TIMEOUT_CYCLES (a dead ring). ``n
      - Meaning
    * - SETTLE_RESET_CYCLES
      - 307
-     - wait after reset, 6.14 us: the ring's start-up of 3.09 us at ss_cold plus 8.5 bias
-       loop time constants of 0.357 us
+     - wait after reset, 6.14 us: the bias's start-up dead time of 3.09 us at ss_cold plus
+       8.5 loop time constants of 0.357 us, both fitted by the model_fit testbench on the
+       extracted core (``model/params/ss_cold.svh``)
    * - SETTLE_SELECT_CYCLES
      - 108
      - wait after each change of ``sel``, 2.16 us or 6 loop time constants

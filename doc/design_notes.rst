@@ -1065,6 +1065,24 @@ instance now times its own output in its generate block, and at tt with the prov
 parameters (n 1.35, Cp 8 fF, g 0.95) the testbench read alpha 1.1064 and 1.1048 at +1% and
 -1%, against 1.1056 from the equations.
 
+Model testbench hung on a dead ring
+-----------------------------------
+
+The first test of the model's Icarus run with f0 = 0 never ended, because the testbench
+waited for an OUT edge that a dead ring never gives, and pytest hung with it. The
+testbench now ends 400 us after its settling wait, long past 400 periods of any ring above
+1 MHz, with a line that the reader does not take as a frequency, so the run fails, and the
+reader also stops vvp after 300 s.
+
+Sequencer counters as ripple chains
+-----------------------------------
+
+With ABC inside the stock flow's synthesis, the sequencer's timer decrement became a chain
+of half adders, and the worst slack at the slow corner fell to 8.55 ns on clk and 32.5 ns
+on the ring clock, against 10.6 and 39.6 ns inside each domain with ``SYNTH_ARGS = -noabc``
+(flow runs while the flow script was written, before the sequencer's waits were set from
+the fits). The flow keeps ``-noabc``.
+
 Bias fit over a narrow span of C
 --------------------------------
 

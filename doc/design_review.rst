@@ -102,8 +102,9 @@ later ones from the extracted core where they name it. "CI run" means the sign-o
      - ``sequencer`` with each corner's parameter file: for an equal pair and for +2%,
        N2 - N1 with each count's quantisation taken out lies within one count of
        (f2 - f1) T (row ``sequencer_bench``). With the reset wait cut to one cycle on a
-       scratch copy, the pair runs still passed, since the lag moves a count by under 0.3
-       edges, and only the reset test failed (9 failed checks).
+       scratch copy, run with the provisional parameter files that preceded the fits, the
+       pair runs still passed, since the lag moves a count by under 0.3 edges, and only the
+       reset test failed (9 failed checks).
    * - DR-11
      - With OUT static the ring-domain flops get no edge, and the sequencer hangs or
        reports a perfect pair.

@@ -206,10 +206,13 @@ by a four-phase handshake. A handshake that does not finish within 256 reference
 dead ring), a count below `gate_cycles`/16 (a ring under 3.125 MHz), a saturated count or a
 gate of zero cycles ends the measurement with `done` and `error`.
 
-The waits come from the worst corner of the model's fits (ss_cold, `make model-params`):
+The waits come from the worst corner of the model's fits (ss_cold, the `model_fit`
+testbench on the extracted core and clock generator and the schematic ring, through
+`make model-params` on the work tree of commit d0be69f, as `model/params/ss_cold.svh` says):
 307 cycles after reset, the bias loop's start-up dead time of 3.09 us plus 8.5 lag time
 constants of 0.357 us, and 108 cycles (6 time constants) after each SEL change. A gate of
-15,000 cycles (300 us) counts about 2,390 edges at ss_cold (sequencer testbench), so one
+15,000 cycles (300 us) counts about 2,390 edges at ss_cold (the sequencer testbench around
+the model, CI run of 49a5e52), so one
 count there is 0.04% of C at an alpha of 1.12, within the 0.05% that a production gate must
 resolve.
 
@@ -230,7 +233,9 @@ resolve.
 
 `flow/run.sh` takes the sequencer through the stock OpenROAD flow on sky130hd (slow corner
 `ss_n40C_1v60`, fast corner `ff_n40C_1v95`, clk at 20 ns and the ring at 45 ns, 22.2 MHz,
-above its highest frequency over corners and crossings, 20.4 MHz at fs and 85 C). The two
+above its highest frequency over corners and crossings, 20.4 MHz at fs and 85 C in the
+function testbench on the extracted core, in the crossings record made on commit c4883e2).
+The slacks are in the results table above. The two
 clocks meet only at the synchronisers and the handshake, and each crossing is bounded to
 10 ns. The `flow` testbench runs it from source and times the routed result at each corner
 alone with a 5% derate.
