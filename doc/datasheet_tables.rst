@@ -1,4 +1,4 @@
-.. written by scripts/datasheet.py from build/signoff (CI run of commit 49a5e52)
+.. written by scripts/datasheet.py from build/signoff (CI run of commit a533b30)
 
 .. |model_sweep| replace:: commit 4074a74
 .. |model_params| replace:: at commit d0be69f with local changes
@@ -11,14 +11,14 @@
 .. |example_resolution| replace:: 0.038%
 .. |core_size| replace:: 88.1 um by 74.1 um
 .. |clkgen_size| replace:: 44.1 um by 12.5 um
-.. |linearity_run| replace:: CI run of commit 49a5e52
-.. |alpha_run| replace:: CI run of commit 49a5e52
-.. |alpha_model_run| replace:: CI run of commit 49a5e52
-.. |startup_run| replace:: CI run of commit 49a5e52
-.. |step_run| replace:: CI run of commit 49a5e52
-.. |model_run| replace:: CI run of commit 49a5e52
+.. |linearity_run| replace:: CI run of commit a533b30
+.. |alpha_run| replace:: CI run of commit a533b30
+.. |alpha_model_run| replace:: CI run of commit a533b30
+.. |startup_run| replace:: CI run of commit a533b30
+.. |step_run| replace:: CI run of commit a533b30
+.. |model_run| replace:: CI run of commit a533b30
 
-Every figure in these tables is from the CI run of commit 49a5e52. Min and Max are the smallest and largest value over the three corners, and Typ gives every value at tt. The sequencer and flow rows come from one run each. The Source column says what the testbench simulates, and the Status column judges the row against its limit in the specification or the project's own rows.
+Every figure in these tables is from the CI run of commit a533b30. Min and Max are the smallest and largest value over the three corners, and Typ gives every value at tt. The sequencer and flow rows come from one run each. The Source column says what the testbench simulates, and the Status column judges the row against its limit in the specification or the project's own rows.
 
 .. list-table:: Electrical characteristics
    :header-rows: 1

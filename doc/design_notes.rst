@@ -1123,7 +1123,8 @@ CPU of the model, logic and whole-circuit testbenches
 
 Before they went into CI, the new testbenches were timed one corner at a time with
 ``signoff sim``, beside other runs on the 8 cores. The clean-clone CI run of commit
-49a5e52 then measured them:
+a533b30, the last one, then measured them (the run of 49a5e52, with the same figures, gave
+1,001, 344, 494, 12 and 274 s and 183 s for the faults):
 
 .. list-table::
    :header-rows: 1
@@ -1131,38 +1132,38 @@ Before they went into CI, the new testbenches were timed one corner at a time wi
    * - Testbench
      - Runs
      - ``signoff sim``, CPU s a run
-     - CI run of 49a5e52, CPU s
+     - CI run of a533b30, CPU s
    * - ``model`` (core fit, three ring points, the macro at +1% and -1%)
      - 3
      - 289 to 393
-     - 1,001
+     - 924
    * - ``model_fit`` (core fit, three ring points, Icarus)
      - 3
      - 103 to 135
-     - 344
+     - 318
    * - ``whole`` (macro with the sequencer in d_cosim)
      - 3
      - 154 to 176
-     - 494
+     - 453
    * - ``sequencer`` (24 Icarus runs)
      - 1
      - 15
-     - 12 s wall
+     - 10 s wall
    * - ``flow`` (stock flow, two OpenSTA sessions)
      - 1
      - 269 CPU s, 191 s wall, on 2 cores
-     - 274 s wall
+     - 248 s wall
    * - planted faults of ``signoff/capmon.toml`` (clock generator, select gates, sequencer)
      - 3
      -
-     - 183 s wall
+     - 173 s wall
 
-The whole run took 3,481 s (58 minutes), against 3,250 s for commit 89c2795, which had
+The whole run took 3,477 s (58 minutes), against 3,250 s for commit 89c2795, which had
 none of these testbenches. The other testbenches read within 10% of their CPU in that run
-(offset 5,920 against 6,560 s, linearity 9,724 against 9,904 s). The model testbench's
-macro runs its second point with one window and a 20 ppm remainder, which the 10%
-agreement allows, and the fit's core runs at reltol 1e-3 with one window a point. The
-30-minute aim still needs the steps listed under "CPU ledger".
+(offset 6,101 against 6,560 s, linearity 9,780 against 9,904 s, function 2,734 against
+2,943 s). The model testbench's macro runs its second point with one window and a 20 ppm
+remainder, which the 10% agreement allows, and the fit's core runs at reltol 1e-3 with one
+window a point. The 30-minute aim still needs the steps listed under "CPU ledger".
 
 Planted faults of the model and the sequencer
 ---------------------------------------------

@@ -60,9 +60,10 @@ its sequencer and gives the electrical table and curves over corners.
 
 ## Results
 
-Every figure below is from the CI sign-off run of commit 49a5e52 (`.ci/run` in a clean
+Every figure below is from the CI sign-off run of commit a533b30 (`.ci/run` in a clean
 clone with an empty HOME, which runs `signoff run` on the three configurations), from
-ngspice with the kit's models unless its Source says otherwise. `scripts/results_table.py` typed the tables out from that run's
+ngspice with the kit's models unless its Source says otherwise. The run of 49a5e52, which
+the design notes also quote, read the same figures. `scripts/results_table.py` typed the tables out from that run's
 `values.csv` of each configuration. Each cell is the worst value at that corner (the range,
 for a row with two bounds), and each row names its testbench in the configuration. The
 Source column says what the testbench simulates: the whole-macro testbenches read the
@@ -131,13 +132,13 @@ row reads as met, but its margin at ss_cold and ff_hot lies within a swing of ab
 that the simulator's time steps put on the ring, as the design notes show. The crossings
 record lists the misses at the crossings of the ranges.
 
-The run took 58 minutes on 8 cores (3,481 s from the Python tests to the datasheet check),
+The run took 58 minutes on 8 cores (3,477 s from the Python tests to the datasheet check),
 against the limit of 60 and the aim of 30. Its testbenches of `signoff/capmon.toml` took
-21,633 ngspice CPU s and about 2,700 s of plain decks and logic runs, and the three planted
-faults of that configuration 183 s. The model, model_fit and whole testbenches
-added 1,839 ngspice CPU s to the run of 89c2795, which took 54 minutes, and the flow 274 s
-of wall time on two cores. The CPU ledger in the design notes gives the measured cost of each testbench
-and the steps that would bring it down further.
+21,634 ngspice CPU s and 2,639 s of plain decks and logic runs, and the three planted
+faults of that configuration 173 s. The model, model_fit and whole testbenches added
+1,695 ngspice CPU s to the run of 89c2795, which took 54 minutes, and the flow 248 s of
+wall time on two cores. The CPU ledger in the design notes gives the measured cost of each
+testbench and the steps that would bring it down further.
 
 ## Testbenches
 
