@@ -11,12 +11,12 @@ WINDOW_PERIODS = 20
 RAMP_US = 1.0
 
 
-def run(env, name, cells, sel_offset, maxstep=harness.MAXSTEP):
+def run(env, name, cells, sel_offset, options=harness.OPTIONS):
     timing = harness.timing(env)
     sel_time = timing.first_sel(sel_offset)
     tstop = sel_time + timing.wait + timing.windows(WINDOW_PERIODS)
     wave = harness.simulate(env, name, cells, tstop, ramp_us=RAMP_US,
-                            sel_edges=[(sel_time, 1)], maxstep=maxstep)
+                            sel_edges=[(sel_time, 1)], options=options)
     t, v = wave["time"], wave["v(pad)"]
     level = harness.threshold(env)
 
@@ -35,14 +35,15 @@ def main():
     timing = harness.timing(env)
 
     # Run the select edge in PH1 and in PH2 side by side, and at tt the PH1 run once more at
-    # half the maximum step for the time-step row.
-    half_step = env["corner"] == "tt"
-    with ThreadPoolExecutor(3 if half_step else 2) as pool:
+    # reltol 1e-5 and the same maximum step for the time-step row. A copy of the testbench
+    # that already runs at another setting (make numerical-error) leaves that run out.
+    reference = env["corner"] == "tt" and not harness.SETTING
+    with ThreadPoolExecutor(3 if reference else 2) as pool:
         ph1 = pool.submit(run, env, "function_ph1", cells, timing.ph1_offset)
         ph2 = pool.submit(run, env, "function_ph2", cells, timing.ph2_offset)
-        if half_step:
-            half = f"{float(harness.MAXSTEP.rstrip('n')) / 2:g}n"
-            fine = pool.submit(run, env, "function_ph1_half_step", cells, timing.ph1_offset, half)
+        if reference:
+            converged = pool.submit(run, env, "function_ph1_reference", cells, timing.ph1_offset,
+                                    harness.REFERENCE_OPTIONS)
     before, after, overshoot, tau = ph1.result()
     _, after_ph2, _, _ = ph2.result()
 
@@ -55,12 +56,13 @@ def main():
     harness.emit("settle_ppm", 1e6 * max(abs(before[-1] / before[-2] - 1), abs(after[-1] / after[-2] - 1)))
     harness.emit("sel_phase_ppm", 1e6 * abs(after_ph2[-1] / f2 - 1))
 
-    # compare every window of f1 and f2 with the same window at half the step
-    if half_step:
-        before_fine, after_fine, _, _ = fine.result()
-        pairs = list(zip(before, before_fine)) + list(zip(after, after_fine))
-        harness.emit("f_half_step_mhz", before_fine[-1] / 1e6)
-        harness.emit("timestep_ppm", 1e6 * max(abs(usual / finer - 1) for usual, finer in pairs))
+    # compare every window of f1 and f2 with the same window at reltol 1e-5
+    if reference:
+        before_ref, after_ref, _, _ = converged.result()
+        pairs = list(zip(before, before_ref)) + list(zip(after, after_ref))
+        harness.emit("f_reference_mhz", before_ref[-1] / 1e6)
+        harness.emit("alpha_select_reference", measure.select_alpha(before_ref[-1], after_ref[-1], DCC))
+        harness.emit("timestep_ppm", 1e6 * max(abs(usual / best - 1) for usual, best in pairs))
 
 
 if __name__ == "__main__":

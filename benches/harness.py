@@ -36,6 +36,21 @@ OPTIONS = "reltol=3e-4 chgtol=3e-16 klu"
 # 10 ppm and alpha by 0.4%.
 FAST_OPTIONS = "reltol=1e-3 chgtol=3e-16 klu"
 MAXSTEP = "0.2n"
+# Accuracy is judged against reltol 1e-5, which agrees with itself from 0.2 to 0.5 ns within
+# 81 ppm in f and 0.006% in alpha at tt; a smaller step at reltol 3e-4 adds error instead
+# (design notes, numerical error of the testbenches).
+REFERENCE_OPTIONS = "reltol=1e-5 chgtol=3e-16 klu"
+# The numerical-error record (make numerical-error) runs copies of the testbenches at another
+# setting: CAPMON_SETTING="OPTIONS@MAXSTEP" replaces both option sets and the maximum step.
+SETTING = os.environ.get("CAPMON_SETTING", "")
+if SETTING:
+    try:
+        OPTIONS, MAXSTEP = (part.strip() for part in SETTING.split("@"))
+    except ValueError:
+        raise SystemExit(f"CAPMON_SETTING {SETTING!r} is not OPTIONS@MAXSTEP") from None
+    if not OPTIONS or not MAXSTEP.endswith("n"):
+        raise SystemExit(f"CAPMON_SETTING {SETTING!r} is not OPTIONS@MAXSTEP with MAXSTEP in ns")
+    FAST_OPTIONS = OPTIONS
 # Without the ring there is no slow edge to time, and a 1 ns step moved the core's current
 # by under 5 ppm at reltol 3e-4, at 0.84 times the CPU of 0.2 ns.
 CORE_MAXSTEP = "1n"
@@ -360,10 +375,11 @@ def bias_windows(t, bias, ends, span, cycles):
 class Timing:
     """Run schedule at one corner, from the ring frequency and loop settling measured there."""
 
-    # lowest ring frequency expected at each corner, 7% under its nominal, in Hz, with the
-    # corner's supply and temperature
-    # Any other supply or temperature, as at the crossings, gets F_OTHER.
-    F_LOW = {"tt": (10.6e6, 1.8, 27), "ss_cold": (7.25e6, 1.62, -40), "ff_hot": (14.1e6, 1.98, 85)}
+    # lowest ring frequency expected at each corner, supply and temperature, 7% under its
+    # nominal, in Hz
+    # Any other point, as at the crossings, gets F_OTHER.
+    F_LOW = {("tt", 1.8, 27): 10.6e6, ("ss_cold", 1.62, -40): 7.25e6, ("ff_hot", 1.98, 85): 14.1e6,
+             ("ff_hot", 1.98, -40): 8.7e6}
     F_OTHER = 5e6
     # Step response of f after SEL: 0.3 us of dead time, then 88% of the step by 1.0 us,
     # and from there an exponential tail of 0.26 us.
@@ -385,9 +401,10 @@ class Timing:
 
     def __init__(self, env, ramp_us=1.0, clk_start_us=0.0):
         corner = env["corner"]
-        f_low, vdd, temp = self.F_LOW.get(corner, (self.F_OTHER, None, None))
-        same = vdd is not None and abs(env["vdd"] - vdd) < 1e-6 and abs(env.get("temp", temp) - temp) < 1e-6
-        self.f_low = f_low if same else self.F_OTHER
+        self.f_low = self.F_OTHER
+        for (name, vdd, temp), f_low in self.F_LOW.items():
+            if name == corner and abs(env["vdd"] - vdd) < 1e-6 and abs(env.get("temp", temp) - temp) < 1e-6:
+                self.f_low = f_low
         self.tail_tau = self.TAIL_TAU.get(corner, max(self.TAIL_TAU.values()))
         self.wait = self.settle(0.02)
         self.start = max(ramp_us, clk_start_us) * 1e-6
