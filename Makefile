@@ -59,6 +59,13 @@ crossings:
 	$(PYTHON) scripts/crossings_run.py --cores 3 --signoff $(SIGNOFF)
 	$(PYTHON) scripts/crossings_table.py
 
+# numerical error of the whole-macro testbenches against reltol 1e-5, outside CI and hours
+# long; NUMERICAL_ERROR takes the script's options, such as --benches alpha --cases tt
+NUMERICAL_ERROR ?=
+.PHONY: numerical-error
+numerical-error: layout
+	$(PYTHON) scripts/numerical_error.py --signoff $(SIGNOFF) $(NUMERICAL_ERROR)
+
 # model parameter files from the block fits at each corner, under model/params
 model-params:
 	$(PYTHON) scripts/model_params.py --signoff $(SIGNOFF)

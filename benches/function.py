@@ -36,16 +36,19 @@ def main():
 
     # Run the select edge in PH1 and in PH2 side by side, and at tt the PH1 run once more at
     # reltol 1e-5 and the same maximum step for the time-step row. A copy of the testbench
-    # that already runs at another setting (make numerical-error) leaves that run out.
+    # that already runs at another setting (make numerical-error) leaves that run out, and
+    # a locked corner moved to another temperature, where only alpha_select is judged,
+    # leaves out the PH2 run.
     reference = env["corner"] == "tt" and not harness.SETTING
-    with ThreadPoolExecutor(3 if reference else 2) as pool:
+    both_phases = not harness.moved_corner(env)
+    with ThreadPoolExecutor(1 + both_phases + reference) as pool:
         ph1 = pool.submit(run, env, "function_ph1", cells, timing.ph1_offset)
-        ph2 = pool.submit(run, env, "function_ph2", cells, timing.ph2_offset)
+        if both_phases:
+            ph2 = pool.submit(run, env, "function_ph2", cells, timing.ph2_offset)
         if reference:
             converged = pool.submit(run, env, "function_ph1_reference", cells, timing.ph1_offset,
                                     harness.REFERENCE_OPTIONS)
     before, after, overshoot, tau = ph1.result()
-    _, after_ph2, _, _ = ph2.result()
 
     f1, f2 = before[-1], after[-1]
     harness.emit("f1_mhz", f1 / 1e6)
@@ -54,7 +57,9 @@ def main():
     harness.emit("overshoot_pct", overshoot)
     harness.emit("loop_tau_us", tau * 1e6)
     harness.emit("settle_ppm", 1e6 * max(abs(before[-1] / before[-2] - 1), abs(after[-1] / after[-2] - 1)))
-    harness.emit("sel_phase_ppm", 1e6 * abs(after_ph2[-1] / f2 - 1))
+    if both_phases:
+        _, after_ph2, _, _ = ph2.result()
+        harness.emit("sel_phase_ppm", 1e6 * abs(after_ph2[-1] / f2 - 1))
 
     # compare every window of f1 and f2 with the same window at reltol 1e-5
     if reference:

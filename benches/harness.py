@@ -292,9 +292,9 @@ cw_ph2 ph2 0 8f
 cw_ph2b ph2b 0 8f
 
 * the ring's input legs as load, and a copy of MN2 that reads the bias current
-xleg_n vp_leg vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xleg_n vp_leg vbn 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
 vleg_n vdd vp_leg 0.9
-xleg_p vn_leg vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xleg_p vn_leg vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.66 l=4 ad=0.1914 as=0.1914 pd=1.9 ps=1.9
 vleg_p vn_leg 0 0.7
 xcopy vcopy vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vcopy vdd vcopy 0.7
@@ -378,8 +378,8 @@ class Timing:
     # lowest ring frequency expected at each corner, supply and temperature, 7% under its
     # nominal, in Hz
     # Any other point, as at the crossings, gets F_OTHER.
-    F_LOW = {("tt", 1.8, 27): 10.6e6, ("ss_cold", 1.62, -40): 7.25e6, ("ff_hot", 1.98, 85): 14.1e6,
-             ("ff_hot", 1.98, -40): 8.7e6}
+    F_LOW = {("tt", 1.8, 27): 10.0e6, ("ss_cold", 1.62, -40): 7.0e6, ("ff_hot", 1.98, 85): 12.9e6,
+             ("ff_hot", 1.98, -40): 7.35e6}
     F_OTHER = 5e6
     # Step response of f after SEL: 0.3 us of dead time, then 88% of the step by 1.0 us,
     # and from there an exponential tail of 0.26 us.
@@ -427,6 +427,19 @@ class Timing:
         earliest = self.first_window + self.windows(periods)
         cycles = int(earliest / CLOCK_PERIOD) + 1
         return cycles * CLOCK_PERIOD + (offset % CLOCK_PERIOD)
+
+
+# supply and temperature of each locked corner
+CORNER_POINTS = {"tt": (1.8, 27), "ss_cold": (1.62, -40), "ff_hot": (1.98, 85)}
+
+
+def moved_corner(env):
+    """True where signoff runs a locked corner at another supply or temperature (its at key)."""
+    point = CORNER_POINTS.get(env["corner"])
+    if point is None:
+        return False
+    vdd, temp = point
+    return abs(env["vdd"] - vdd) > 1e-6 or abs(env["temp"] - temp) > 1e-6
 
 
 def timing(env, ramp_us=1.0, clk_start_us=0.0):

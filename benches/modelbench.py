@@ -38,7 +38,7 @@ vpad vdd_pad 0 {vdd}
 ibn vdd vbn {current:.6e}
 xmn2 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 ibp vbp 0 {current:.6e}
-xmp1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.66 l=4 ad=0.1914 as=0.1914 pd=1.9 ps=1.9
 
 * ring and pad buffer
 xring vdd 0 vbp vbn out capmon_ring

@@ -4,7 +4,7 @@
 .include ../netlist/capmon_ring.spice
 
 .param vdd=1.8
-.param ibias=0.3u
+.param ibias=0.475u
 
 * supplies
 vsupply supply 0 {vdd}
@@ -13,13 +13,15 @@ vring vdd vdd_ring 0
 vpad vdd_pad 0 {vdd}
 
 * stand-in bias
+* 0.475 uA lies just under the extracted core's 0.49 to 0.59 uA and keeps the block clear of 50/N MHz
+* at every corner, which the ripple's window needs.
 * The ripple sources start at zero and are switched on by alter for the last run.
 ibn vdd vbn {ibias}
 irippn vdd vbn pulse(0 0 0 1n 1n 9n 20n)
 xmn2 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 ibp vbp 0 {ibias}
 irippp vbp 0 pulse(0 0 0 1n 1n 9n 20n)
-xmp1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.66 l=4 ad=0.1914 as=0.1914 pd=1.9 ps=1.9
 
 * ring and pad buffer
 xring vdd_ring 0 vbp vbn out capmon_ring

@@ -208,12 +208,11 @@ Where the specification is not met
 The list at the end of the tables names every row that the run misses, and
 ``signoff/pending`` gives the reason and the attempts for each. It holds three rows:
 
-- ``timestep``. Halving the simulator's maximum step from 0.2 ns moves the settled ring
-  frequency at tt far more than 20 ppm, and the frequency keeps rising at shorter steps.
-  The design notes estimate that the 0.2 ns step reads the ring about 1% low (section
-  "Time-step dependence traced to the ring"), so the absolute frequencies in the table
-  carry that uncertainty. No ratio was run at the shorter step, so whether alpha moves
-  with it is not known.
+- ``timestep``. At the testbenches' simulator setting (reltol 3e-4, 0.2 ns maximum step)
+  the ring frequency at tt reads up to 299 ppm above a converged record at reltol 1e-5,
+  against 20 ppm, and alpha_select 0.055% above it (design notes, section "Time-step row
+  judged against reltol 1e-5"). The absolute frequencies in the tables carry that error.
+  No row needs the absolute frequency to better than 1%.
 - ``ring_gain`` at ff_hot. The ring block alone, on its stand-in bias, stays under the
   0.9 budget there, while the whole macro still gives the alpha in the table.
 - ``ring_ripple`` at ss_cold. On its stand-in bias the ring block runs close to 50/8 MHz,

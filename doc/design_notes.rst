@@ -218,6 +218,8 @@ slow wander. With the ring and its output chain on the filtered rail the wander 
 (17 ppm rms per period), but 0.1 ns gives 11.7063 MHz against 11.6584 MHz at 0.2 ns, 4421
 ppm apart (timestep, ``signoff sim`` at tt). The cause is not traced yet; a 0.05 ns run
 would tell which of the two is off. How far alpha and offset move at 0.1 ns was not run.
+That comparison was itself wrong, and the row is now judged against reltol 1e-5 ("Time-step
+row judged against reltol 1e-5" below), with its own attempts.
 
 ``ring_gain`` (0.9 budget): 0.855 at ff_hot in the first ring cut, 0.881 after the load
 capacitors were widened to 4.3 um, 0.892 with 4.33 um loads and the filtered rail, 0.895
@@ -380,6 +382,20 @@ signoff/capmon_core.toml --only drc,lvs,pex``). On this extraction alpha_select 
 15.4 MHz (function, ``signoff sim`` at each corner, before the ring's loads were widened
 from 4.3 to 4.33 um). T1 and T2 are still above the 6 fF budget. With shielded leads the
 units' own 4.1 fF leaves under 2 fF for the lead, which was not reached.
+
+The met4 shield between the leads has since been taken out, and the met3 sill under them stays.
+T1 and T2 now extract to 7.92 fF each (5.10 fF to VSS, 1.09 fF to each other) and the
+select lines' coupling is unchanged (``signoff run signoff/capmon_core.toml``). Removing the
+sill as well gave 7.87 fF but moved the select lines' coupling to the two plates apart by
+5 aF, so it was kept. An extraction with each lead cut into labelled pieces shows where the
+rest lies. Each unit holds 1.58 fF to VSS and 0.14 fF to the other capacitor's unit beside
+it with no lead at all. The leads' met4 takes 80 to 120 aF per um, mostly fringe to the
+substrate, which the kit's rules give about equally on every metal, so a higher layer, a
+farther shield or a shifted lead gained under 0.1 fF in each trial. The switch area (the T
+track, its stubs and the select gates' own metal) holds 2.3 fF of each plate, of which
+0.6 fF is to VDD through the select row's well. Cutting the plates much further needs
+shorter leads, for example the select gates placed in the channel between the inner
+columns beside the bottom row of dummies.
 
 Corner frequencies at subharmonic ratios
 ----------------------------------------
@@ -1177,3 +1193,182 @@ The bias current rose too (0.97 uA against 0.46 uA at ff_hot), and the ring ther
 33 MHz. The first width tried was the one kept. The logic fault swaps the sign of the
 difference. The sequencer testbench failed 51 checks on it in the same run, and only the
 runs whose two counts are equal pass it.
+
+Time-step row judged against reltol 1e-5
+----------------------------------------
+
+The time-step row used to compare the testbench setting with a run at half the maximum
+step and the same reltol 3e-4. At that reltol every step adds error, so the finer run was
+the less accurate one and the row chased the reference's own error (4,556 ppm). The row now
+compares every 20-period window of f1 and f2 at tt with the same window of a third PH1
+run at reltol 1e-5 and the same 0.2 ns step. reltol 1e-5 agrees with itself within 81 ppm
+in f and 0.006% in alpha between 0.2 and 0.5 ns (the time-step notes of the tool facts),
+so it stands as the converged record.
+
+``signoff sim signoff/capmon.toml function --corner tt`` on commit ef19d75 read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting of the PH1 record
+     - f1, last window
+     - alpha_select
+     - largest window difference from reltol 1e-5
+     - ngspice CPU s
+   * - reltol 3e-4, 0.2 ns (the testbenches)
+     - 11.6564 MHz
+     - 1.14246
+     - 299 ppm
+     - 359
+   * - reltol 1e-5, 0.2 ns (reference)
+     - 11.6531 MHz
+     - 1.14183
+     -
+     - 1,039
+
+The absolute frequency therefore reads about 300 ppm high at the testbench setting, and
+alpha_select 0.055% high. The datasheet states that error, since no row needs the absolute
+frequency to better than 1%.
+
+Three other settings were run as copies of that run's PH1 deck with the option line or
+the step changed, and each was compared with the same reference window by window. All
+three ran beside seven other ngspice processes, so the CPU is a guide only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Largest window difference
+     - ngspice CPU s
+   * - reltol 1e-4, 0.2 ns
+     - 199 ppm
+     - 538
+   * - reltol 3e-4, 0.5 ns
+     - 734 ppm
+     - 333
+   * - reltol 3e-5, 0.2 ns
+     - 59 ppm
+     - 763
+
+None meets 20 ppm. The error falls from 299 ppm at reltol 3e-4 to 59 ppm at 3e-5, so
+20 ppm needs a setting close to the reference itself, at about three times the CPU of every
+whole-macro testbench, which CI cannot pay. The row stays on ``signoff/pending`` with these attempts.
+
+Bias pair moved toward strong inversion
+---------------------------------------
+
+On the extracted core the pair's dlnI/dlnC was 1.11 at tt and 1.07 at ff_hot, and
+alpha_select read 0.911 at ff, 1.98 V and -40 C (function, ``signoff sim --corner ff_hot
+--at temp=-40`` on commit ef19d75). Dies there would read under 0.9 with the 4% spread of
+dlnI/dlnC that the mismatch samples show. With R = 1/(f C) fixed and K = 4 kept, a lower
+W/L of MP1 and MP2 raises the current and the overdrive, and the exponent of I in C moves
+from 1 toward 2. The core testbench on the schematics compared four sizes of the five
+pair devices (``signoff sim signoff/capmon.toml core --schematic`` at each point):
+
+.. list-table::
+   :header-rows: 1
+
+   * - MP1 and MP2 units
+     - Bias at tt
+     - dlnI/dlnC at tt
+     - dlnI/dlnC at ss_cold
+     - dlnI/dlnC at ff_hot
+     - dlnI/dlnC at ff, 1.98 V, -40 C
+   * - w=1 l=4 (first cut)
+     - 0.336 uA
+     - 1.31
+     - 1.32
+     - 1.28 to 1.31
+     - 1.25
+   * - w=1 l=6
+     - 0.416 uA
+     - 1.39
+     - 1.43
+     - 1.36 to 1.38
+     - 1.34 to 1.38
+   * - w=1 l=8
+     - 0.495 uA
+     - 1.43
+     - 1.48
+     - 1.39
+     - 1.38
+   * - w=0.5 l=4
+     - 0.506 uA
+     - 1.39
+     - 1.44
+     - 1.36
+     - 1.35
+   * - w=0.66 l=4 (kept)
+     - 0.433 uA
+     - 1.38
+     -
+     -
+     -
+
+gm1 stays near 2.5 uS, about f C, at every size, so the loop's speed does not change. The
+pair row of the drawn core has a 6.6 um pitch that takes no device longer than about
+4.5 um, so the kept size reaches the W/L of l=6 by width instead. On the extracted core
+it gives 0.58 uA at tt, 0.49 uA at ss_cold and 0.59 uA at ff_hot, and dlnI/dlnC of 1.155,
+1.176 and 1.097, against 1.113, 1.123 and 1.067 before (core, ``signoff sim`` at each
+corner). The extracted current is a third above the schematic's because the top plates'
+8 fF adds to C. The gain is smaller than on the schematic, so the narrower width costs
+little, and w=0.5 gave the same alpha at tt and ff_hot in the whole macro. The ring's VBP
+leg, the core testbench's load and the stand-ins of the ring and model testbenches copy MP1
+and changed with it. MP2 keeps 0.75 V across it at ss_cold (0.79 V before), and start-up
+at ss_cold stays within 2.5 us at every ramp and clock case on the schematic.
+
+Ring gain set by the VBN leg's length
+-------------------------------------
+
+With the new pair and the ring's loads widened to keep its frequency, the whole macro read
+alpha 1.17 at tt and 1.04 at ff_hot but only 0.962 at ff, 1.98 V and -40 C. The core's
+dlnI/dlnC there is 1.09, so the ring passed on only 0.88 of each change of the current,
+against 1.01 at tt. The ring's VBN leg mirrors MN2 (l=8) at l=4. Their thresholds differ,
+so the leg sits at another inversion level than MN2, and its gain d ln I_leg / d ln I_MN2
+differs from 1 by an amount that moves with process and temperature. Every other mirror
+of the ring pairs equal lengths. Drawn at w=2 l=8, the leg mirrors MN2 exactly, and the
+macro read 1.063 at tt, 0.977 at ff_hot and 1.049 at the crossing. That is the ring's own
+gain, 0.92, 0.89 and 0.96 of the core's exponent. So the short leg had lifted tt and
+ff_hot by about 10% and cut the crossing by 8%.
+
+A leg of w=1.5 l=6 sits between the two and was kept:
+
+.. list-table::
+   :header-rows: 1
+
+   * - VBN leg, ring loads
+     - alpha at tt
+     - alpha at ss_cold
+     - alpha at ff_hot
+     - alpha_select at ff, 1.98 V, -40 C
+   * - w=1 l=4, 4.95 um
+     - 1.166
+     - 1.14 to 1.17
+     - 1.034 to 1.039
+     - 0.962
+   * - w=2 l=8, 5.2 um
+     - 1.063
+     - 1.09
+     - 0.977
+     - 1.049
+   * - w=0.5 l=4 beside w=1 l=8, 5.08 um
+     - 1.120
+     - 1.11 to 1.13
+     - 0.998 to 1.001
+     - 1.006
+   * - w=1.5 l=6, 5.08 um
+     - 1.100 to 1.108
+     - 1.11 to 1.13
+     - 1.013 to 1.014
+     - 1.036
+
+The alpha columns are the alpha testbench and the last column the function testbench, each
+by ``signoff sim`` in a copy of the work tree with the pair at w=0.66 l=4. A leg of l=6
+leaves the crossing at 8.66 MHz against 8.23 MHz at ss_cold, too close together for both to
+clear 50/6 MHz from the same side, so the loads were widened to 5.32 um, which puts both
+under 8.33 MHz.
+
+The ring block's own gain row does not follow the whole macro here. Its figure moved by up
+to 0.1 between leg widths of 0.7, 1.0 and 1.4 um with no trend (0.85, 0.96 and 0.89 at tt),
+and the block runs at ngspice's default tolerances with no maximum step. Its settings were
+not compared with reltol 1e-5.

@@ -2,7 +2,7 @@
 
 # Device sizes
 set unit_side 3.39
-set mp_w 1
+set mp_w 0.66
 set mp_l 4
 set mn_w 1
 set mn_l 8
@@ -333,13 +333,10 @@ foreach {side strap_y dip_y} [list -1 [expr {$y1 + 1.3}] [expr {$y1 - 1.3}] 1 [e
     via 3 $x $track(select.T)
 }
 
-# VSS shield between the leads, open where the straps cross
-# A met3 sill under the leads ties its lower part to the inner bottom plates.
-set sill_y [expr {$plate_bottom - 0.15}]
-rect metal4 -0.15 [expr {$y1 + 1.75}] 0.15 [expr {$plate_top - 0.3}]
-rect metal4 -0.15 $sill_y 0.15 [expr {$y1 - 1.75}]
+# VSS sill between the inner bottom plates, under the leads
+# The channel has no met4 shield between the leads. A shield took more from each plate to VSS than it
+# saved between them, and removing the sill as well unbalanced the select lines' coupling to T1 and T2 by 5 aF.
 rect metal3 [expr {1.4 - $inner_x}] [expr {$plate_bottom - 0.3}] [expr {$inner_x - 1.4}] [expr {$plate_bottom + 0.05}]
-via 3 0 $sill_y
 
 # Tie the plate to the VSS spine
 set tie_y [expr {$array_y + 7}]

@@ -1,10 +1,10 @@
 // capmon measurement sequencer
 
 module capmon_seq #(
-  // ss_cold start-up of 3.09 us plus 8.5 x 0.357 us (6.12 us), rounded up
-  parameter int SETTLE_RESET_CYCLES = 307,
-  // ss_cold 6 x 0.357 us (2.14 us), rounded up
-  parameter int SETTLE_SELECT_CYCLES = 108,
+  // ss_cold start-up of 3.35 us plus 8.5 x 0.331 us (6.16 us), rounded up
+  parameter int SETTLE_RESET_CYCLES = 309,
+  // ss_cold 6 x 0.331 us (1.99 us), rounded up
+  parameter int SETTLE_SELECT_CYCLES = 100,
   // longest wait for each step of the handshake, 5.12 us
   parameter int TIMEOUT_CYCLES = 256
 ) (

@@ -42,6 +42,7 @@ CLOCK_HZ = 50e6
 # (configuration, row or "figure:bench.name", parameter)
 ELECTRICAL = [
     ("capmon", "function", "Sensitivity through SEL, C2 = C1 + 2%"),
+    ("capmon", "function_fast_cold", "Sensitivity through SEL at ff, 1.98 V and -40 C"),
     ("capmon", "alpha", "Sensitivity at dC/C of +1% and -1%"),
     ("capmon", "linearity", "Spread of the step sensitivity, dC/C from -2% to +2%"),
     ("capmon", "subharmonic", "Spread of the step sensitivity on 50/N MHz, dC/C from -1% to +1%"),
@@ -63,7 +64,7 @@ BLOCKS = [
     ("capmon", "ring_gain", "Ring transfer dln f/dln I"),
     ("capmon", "ring_ripple", "50 MHz ripple on the starve current"),
     ("capmon", "startup_leg", "Start-up leg current left over, share of the bias"),
-    ("capmon", "timestep", "Change of f when the maximum time step is halved"),
+    ("capmon", "timestep", "Change of f from reltol 1e-5 at the same maximum step"),
     ("capmon_core", "offset", "Equal-pair offset, drawn core configuration"),
     ("capmon_core", "coupling", "Coupling of phase and select lines to the top plates, referred to C"),
     ("capmon", "model_fit_alpha", "Model alpha from the block fits"),

@@ -155,7 +155,7 @@ that the kit's model gives the resized unit.
 
 | Testbench | What it runs | Figures |
 |---|---|---|
-| `function` | whole macro, 1 us ramp, SEL low then high with C2 = C1 + 2%, once with the SEL edge in PH1 and once in PH2, and at tt the PH1 run again at half the maximum step | `alpha_select`, `overshoot_pct`, `f1_mhz`, `f2_mhz`, `settle_ppm`, `sel_phase_ppm`, `timestep_ppm` (tt) |
+| `function` | whole macro, 1 us ramp, SEL low then high with C2 = C1 + 2%, once with the SEL edge in PH1 and once in PH2, and at tt the PH1 run again at reltol 1e-5 for the time-step row | `alpha_select`, `overshoot_pct`, `f1_mhz`, `f2_mhz`, `settle_ppm`, `sel_phase_ppm`, `timestep_ppm` (tt) |
 | `alpha` | whole macro, C2 selected at 0, +1% and -1% in one transient | `alpha` (twice), `f_mhz` (three times) |
 | `linearity` | whole macro, C2 from -2% to +2% in 0.25% steps in two halves; beside them the subharmonic sweep, in which the ring's loads are altered in the testbench copy so that dC/C = 0 falls on the nearest 50/N MHz, and C2 goes from -1% to +1% in 0.25% steps | `alpha_spread_pct` of the 16 step alphas ln(f_k+1/f_k)/ln(C_k+1/C_k), `subharmonic_spread_pct` of the 8 step alphas across 50/N MHz, `subharmonic_divisor` |
 | `offset` | clock generator and core with the ring's input legs as load, equal pair, SEL low then high, then C2 + 1% | `offset_pct`, `offset_signed_pct` |
