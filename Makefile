@@ -1,6 +1,7 @@
 # capmon build and sign-off
 
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -30,6 +31,11 @@ layout:
 	rm -f build/layout/capmon_clkgen.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/capmon_clkgen.tcl </dev/null
 	test -s build/layout/capmon_clkgen.gds
+
+# picture of the drawn core for the datasheet, with the kit's layer colours
+.PHONY: layout-png
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py
 
 # every configuration, whole
 signoff: layout

@@ -269,7 +269,7 @@ Layout
 
 The core (``capmon_bias`` and ``capmon_pair``) is drawn by a Magic script with the PDK's
 device generators and measures |core_size|. C1 and C2 are each two 3.39 um units in a C1
-C2 / C2 C1 cross-quad inside a ring of twelve dummy units. One shielded met4 lead per
+C2 / C2 C1 cross-quad inside a ring of twelve dummy units. One met4 lead per
 capacitor runs down the centre channel, and the two leads cross in mirror image, so the
 two top-plate nets extract alike. The SEL latch, the select gates and the phase switches
 sit on the axis of symmetry below the capacitors. Below them the K-ratio PMOS pair and the
@@ -282,4 +282,5 @@ so the macro's outline is not fixed.
 .. figure:: layout_core.png
    :width: 60%
 
-   Drawn core ``capmon_core``, picture kept in the repository since commit 010f35a.
+   Drawn core ``capmon_core`` of commit f464888, drawn by ``make layout-png``
+   (``scripts/layout_png.py``) with the kit's layer colours.

@@ -229,6 +229,14 @@ with the output chain on the rail as well (ring, signoff sim at ff_hot).
 harmonic inside the measurement, 2.6e-4 at ss_cold and 1.9e-4 at ff_hot after the load
 change (ring, signoff sim). Only one design attempt was made on this row.
 
+Both ring rows are met since the ring's VBN leg runs at l=6 and the block's stand-in bias
+was raised from 0.3 uA to 0.475 uA, just under the extracted core's 0.49 to 0.59 uA, which
+puts the block at 9.07, 7.35 and 11.50 MHz at tt, ss_cold and ff_hot, clear of 50/N MHz.
+ring_gain reads 0.940, 0.957 and 0.908, and ring_ripple 3.7e-5, 4.3e-5 and 4.7e-5 (ring,
+``signoff sim`` at each corner on commit 817b794's circuit). At 0.37 uA the block ran at
+7.18 MHz at tt, within 0.5% of 50/7 MHz, and ring_ripple read 2.1e-3 there, which is the
+harmonic that the ripple's window cannot separate, as before at ss_cold.
+
 Simulator settings do not converge on the ring frequency
 --------------------------------------------------------
 
@@ -1311,7 +1319,8 @@ pair row of the drawn core has a 6.6 um pitch that takes no device longer than a
 it gives 0.58 uA at tt, 0.49 uA at ss_cold and 0.59 uA at ff_hot, and dlnI/dlnC of 1.155,
 1.176 and 1.097, against 1.113, 1.123 and 1.067 before (core, ``signoff sim`` at each
 corner). The extracted current is a third above the schematic's because the top plates'
-8 fF adds to C. The gain is smaller than on the schematic, so the narrower width costs
+8 fF adds to C. It lies above the plan's range of 0.2 to 0.4 uA, which the schematic's 0.43 uA
+already tops, and the ring's current and power rise with it. The gain is smaller than on the schematic, so the narrower width costs
 little, and w=0.5 gave the same alpha at tt and ff_hot in the whole macro. The ring's VBP
 leg, the core testbench's load and the stand-ins of the ring and model testbenches copy MP1
 and changed with it. MP2 keeps 0.75 V across it at ss_cold (0.79 V before), and start-up
@@ -1372,3 +1381,84 @@ The ring block's own gain row does not follow the whole macro here. Its figure m
 to 0.1 between leg widths of 0.7, 1.0 and 1.4 um with no trend (0.85, 0.96 and 0.89 at tt),
 and the block runs at ngspice's default tolerances with no maximum step. Its settings were
 not compared with reltol 1e-5.
+
+Numerical error of the testbenches
+----------------------------------
+
+``make numerical-error`` runs ``scripts/numerical_error.py``. It runs the linearity (with
+the subharmonic sweep inside it), alpha and function testbenches at tt, ss_cold, ff_hot
+and ff, 1.98 V, -40 C, each three times by ``signoff sim``: at the testbenches' own
+setting, and with ``CAPMON_SETTING`` set to reltol 1e-5 at a maximum step of 0.2 ns and of
+0.5 ns. For every figure that a row judges it writes the numerical error (the testbench
+setting minus the 0.5 ns reference), the two references' disagreement and a third of the
+row's margin to ``doc/numerical_error.csv``, and prints the table. A reference whose two
+steps disagree by more than that third is reported as not converged. The runs go through a
+generated configuration with ``patience = 3``, because the references take 2 to 4.4 times
+the CPU and the linearity testbench would pass its time-out. ``--benches``, ``--cases``
+and ``--settings`` choose a part, and a part that has finished on the same sources is not
+run again.
+
+Only the alpha testbench at tt has been run so far (``make numerical-error
+NUMERICAL_ERROR="--benches alpha --cases tt"``, commit ef19d75's circuit, before the pair
+and the ring changed):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Testbench (reltol 1e-3)
+     - reltol 1e-5, 0.2 ns
+     - reltol 1e-5, 0.5 ns
+     - Error
+     - Third of the margin
+   * - alpha at dC/C +1%
+     - 1.12827
+     - 1.13855
+     - 1.13883
+     - -0.011
+     - 0.076
+   * - alpha at dC/C -1%
+     - 1.13572
+     - 1.13233
+     - 1.13133
+     - +0.004
+     - 0.079
+   * - f at dC/C 0
+     - 11.6553 MHz
+     - 11.6531 MHz
+     - 11.6540 MHz
+     - +112 ppm
+     - 2.9 MHz
+
+The alpha testbench runs at reltol 1e-3, so its two alphas carry about 1% of numerical
+error each, in opposite directions, and the references took 1,423 and 1,433 CPU s
+against 324 s. The whole record would take about 30 hours of one core and was not run on
+the changed circuit, so the savings it could show (shorter waits, one window a point) are
+not taken yet. It stands on ``signoff/pending``. The subharmonic row, with 9.4% and 9.6%
+against 10% at ss_cold and ff_hot in the last CI run, needs it most.
+
+Sequencer waits from the refitted model
+---------------------------------------
+
+The pair and ring changes moved the fitted start-up at ss_cold from 3.09 to 3.35 us and the
+loop's lag from 0.357 to 0.331 us (``make model-params`` on commit 817b794). The
+sequencer's reset wait follows as 3.35 + 8.5 x 0.331 = 6.16 us, 309 clock cycles, and its
+select wait as 6 x 0.331 = 1.99 us, 100 cycles (307 and 108 before). The testbenches read
+both from the RTL.
+
+Stretch alpha at tt
+-------------------
+
+Row ``alpha_stretch`` asks 1.2 at tt on the extracted core. The alpha testbench reads 1.10
+to 1.11 there on the changed circuit, against 1.13 before the ring's VBN leg was
+lengthened (alpha, ``signoff sim`` at tt). Reaching 1.2 would take about 8% more, from
+three places, none of which was drawn:
+
+- Shorter top-plate leads, with the select gates moved into the array's channel. The
+  plates' 7.9 fF dilute dlnI/dlnC by 50/58, and cutting the leads' 2.2 fF would return
+  about 3%.
+- A pair row that takes longer devices, so that the pair reaches W/L 1/8 by length. On the
+  schematics l=8 gave 1.43 at tt against 1.38 at W/L 1/6 by width.
+- A ring whose N and P chains give a gain of 1 at every corner. The short VBN leg gave
+  1.17 at tt but 0.96 at the crossing. The same balance at every corner needs the two
+  chains built from equal device types, which is a change of the ring's architecture.

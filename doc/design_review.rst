@@ -6,7 +6,8 @@ plan and working concrete cases through it by hand. A second review of the plan 
 cases (R2-1 to R2-4). The table keeps each finding with its failing case, its severity,
 the fix or the reason for none, and the test or run that covers it. Testbench names are
 those of ``signoff/capmon.toml``, and rows are named as there. A third review, of the
-first cut's runs, added DR-12 to DR-20, and B-1 to B-3 are cases met while the model, the
+first cut's runs, added DR-12 to DR-20, a fourth, of the drawn core and clock generator,
+added DR-21 to DR-25, and B-1 to B-3 are cases met while the model, the
 sequencer and the whole-circuit testbench were built. Figures up to R2-4 are from the schematic, and
 later ones from the extracted core where they name it. "CI run" means the sign-off run of
 ``.ci/run`` on commit 3612195.
@@ -240,6 +241,47 @@ later ones from the extracted core where they name it. "CI run" means the sign-o
        selected plate at ff_hot.
      - Row ``offset_mismatch`` with 30 samples at every corner. At ss_cold 8 samples on the
        extracted core gave -0.058% to 0.124% (``signoff sim --samples 8``).
+   * - DR-21
+     - The time-step row compared the testbench setting with a run at half the step and
+       the same reltol 3e-4, which is the less accurate of the two (4,556 ppm).
+     - serious
+     - The row compares every window of f1 and f2 at tt with a third PH1 run at reltol
+       1e-5 and the same step. It reads 299 ppm and stays open with three attempts (design
+       notes, "Time-step row judged against reltol 1e-5"). ``make numerical-error``
+       compares the linearity, subharmonic, alpha and function testbenches with reltol
+       1e-5 at 0.2 and 0.5 ns.
+     - Row ``timestep`` (``function`` at tt). The record of ``make numerical-error`` holds
+       only the alpha testbench at tt so far, and stands on ``signoff/pending``.
+   * - DR-22
+     - CI had no headroom against its time-out.
+     - serious
+     - Covered by the CPU ledger in the design notes. This round added the reference run
+       and one crossing row, and lowered the ring frequency by about 5%.
+     - CI prints the time of each testbench.
+   * - DR-23
+     - alpha_select read 0.911 at ff, 1.98 V and -40 C on the extracted core.
+     - serious
+     - The pair runs at W/L 1/6 instead of 1/4, and the ring's VBN leg at l=6 instead
+       of l=4, whose threshold against MN2's l=8 had cut the ring's gain at that crossing
+       to 0.88. The met4 shield between the top-plate leads is gone (7.98 to 7.92 fF a
+       plate). Shorter leads need the select gates moved into the array's channel, which
+       was not drawn.
+     - Row ``function_fast_cold`` (at least 1.0, ``function`` at ff_hot and -40 C), 1.030
+       in ``signoff sim`` before CI. The spread of dlnI/dlnC under mismatch there is not
+       recorded yet (``signoff/pending``, crossings).
+   * - DR-24
+     - The crossings record predates the drawn clock generator.
+     - moderate
+     - Not rerun in this round, and the circuit has changed since.
+     - ``make crossings``, listed on ``signoff/pending``.
+   * - DR-25
+     - A lower bias at 0.2 uA would move the pair toward weak inversion.
+     - serious
+     - K stays 4 and the pair's W/L falls, so the current rose to 0.58 uA at tt on the
+       extracted core (0.43 uA on the schematic) and dlnI/dlnC to 1.155. gm1 stays near
+       f C, and the loop's time constant reads 0.63 us at the crossing.
+     - Rows ``stability``, ``startup`` and ``function_fast_cold``. Start-up under mismatch
+       was not rerun (crossings).
    * - B-1
      - A reset held low from time zero with no clock edge while it is low leaves the
        sequencer's start-up counter unknown in Icarus, because an asynchronous reset acts

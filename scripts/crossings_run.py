@@ -18,13 +18,16 @@ CROSSINGS = ["ff_hot_low_vdd", "ss_hot_low_vdd", "ff_cold_high_vdd", "sf_cold", 
 BLOCK_BENCHES = ["clkgen", "ring", "core"]
 STARTUP_CORNERS = ["tt", "ss_cold"]
 STARTUP_CASES = [(1, 0), (1, 5), (10, 0), (10, 5)]
+GAIN_CROSSING = "ff_cold_high_vdd"
+GAIN_SAMPLES = 30
 LOGS = Path("build/crossings")
 RECORD = LOGS / "runs.json"
 
 
 class Job:
-    def __init__(self, name, benches, corner, cores=1, extra=(), after=(), flexible=False):
+    def __init__(self, name, benches, corner, cores=1, extra=(), after=(), flexible=False, most=2):
         self.name = name
+        self.most = most
         self.benches = benches
         self.corner = corner
         self.cores = cores
@@ -60,6 +63,10 @@ def plan():
             job.case = (ramp_us, clk_start_us)
             jobs.append(job)
         jobs.append(Job(f"startup_mismatch_{corner}", ["startup_mismatch"], corner, after=cases, flexible=True))
+
+    # the core's gain under mismatch where alpha is lowest, from the offset testbench's samples
+    jobs.append(Job(f"offset_mismatch_{GAIN_CROSSING}", ["offset"], GAIN_CROSSING,
+                    extra=["--samples", str(GAIN_SAMPLES)], flexible=True, most=6))
 
     jobs += [Job(f"blocks_{corner}", BLOCK_BENCHES, corner) for corner in CROSSINGS]
     return jobs
@@ -137,7 +144,7 @@ def main():
         for job in list(waiting):
             if any(jobs[name] in waiting or jobs[name] in running for name in job.after):
                 continue
-            cores = min(free, 2) if job.flexible else job.cores
+            cores = min(free, job.most) if job.flexible else job.cores
             if cores < 1 or cores > free:
                 continue
             if job.after:

@@ -14,6 +14,7 @@ CONFIGS = ["signoff/capmon.limits.toml", "signoff/capmon.toml", "crossings/capmo
 BLOCKS = [("Clock generator", "clkgen", []), ("Ring", "ring", ["ring_f_mhz"]), ("Core", "core", ["bias_ua"])]
 MACRO = ("Whole macro", "function", ["f1_mhz", "f2_mhz"])
 STARTUP_CORNERS = ["tt", "ss_cold"]
+GAIN_CROSSING = "ff_cold_high_vdd"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -170,6 +171,34 @@ class Tables:
             lines.append([str(number), *cells])
         return "Cases: " + "; ".join(cases) + ".\n\n" + simple_table(["Sample", *STARTUP_CORNERS], lines)
 
+    def offset_gain(self):
+        """dlnI/dlnC of the core over the offset testbench's mismatch samples at the gain crossing."""
+        name = f"offset_mismatch_{GAIN_CROSSING}"
+        run = self.runs.get(name)
+        gains, offsets = [], []
+        if run is not None:
+            for log in sorted((run.out / "spec" / "offset").glob(f"{GAIN_CROSSING}_sample_*/command.log")):
+                text = log.read_text(errors="replace")
+                gain = re.search(rf"^offset_gain = ({NUMBER})$", text, re.M)
+                offset = re.search(rf"^offset_signed_pct = ({NUMBER})$", text, re.M)
+                if gain and offset:
+                    gains.append(float(gain[1]))
+                    offsets.append(float(offset[1]))
+        samples = self.rows["offset_mismatch"]["samples"]
+        if len(gains) < samples:
+            reason = run.fault("offset_mismatch") if run else "not run"
+            self.missing.append(f"offset gain at {GAIN_CROSSING}: {len(gains)} of {samples} samples")
+            self.notes.setdefault(reason, []).append(f"offset gain at {GAIN_CROSSING}")
+        if not gains:
+            return "No sample gave a figure.\n"
+        mean = sum(gains) / len(gains)
+        sigma = (sum((gain - mean) ** 2 for gain in gains) / (len(gains) - 1)) ** 0.5 if len(gains) > 1 else 0.0
+        lines = [["dlnI/dlnC (offset_gain)", len(gains), f"{min(gains):.4g}", f"{mean:.4g}", f"{max(gains):.4g}",
+                  f"{sigma:.3g}"],
+                 ["offset_signed_pct", len(offsets), f"{min(offsets):.3g}", f"{sum(offsets) / len(offsets):.3g}",
+                  f"{max(offsets):.3g}", ""]]
+        return simple_table(["Figure", "Samples", "Lowest", "Mean", "Highest", "Sigma"], lines)
+
     def commands(self):
         lines = [[name, run.entry.get("command", "not run"), run.entry.get("started", ""),
                   str(run.entry.get("exit", "none"))] for name, run in self.runs.items()]
@@ -188,6 +217,7 @@ def main():
     parts.append((MACRO[0], tables.bench_table(*MACRO[1:], "function")))
     parts.append(("Start-up, nominal", tables.startup_nominal()))
     parts.append(("Start-up under mismatch", tables.startup_mismatch()))
+    parts.append((f"Core gain under mismatch at {GAIN_CROSSING}", tables.offset_gain()))
     parts.append(("Runs", tables.commands()))
     text = "\n".join(f"{title}\n{'-' * len(title)}\n\n{body}" for title, body in parts)
     OUTPUT.write_text(text)

@@ -354,8 +354,12 @@ class Table:
                           self.sources.origin(bench, run, config), bench)
 
     def cells(self, parameter, found, corners, unit, limit, status, source, bench):
-        typical = found["tt"][0]
-        typical_text = formatted(typical[0]) if len(typical) == 1 else f"{formatted(min(typical))} to {formatted(max(typical))}"
+        # a row judged away from tt, such as one crossing, has no typical value
+        if "tt" in found:
+            typical = found["tt"][0]
+            typical_text = formatted(typical[0]) if len(typical) == 1 else f"{formatted(min(typical))} to {formatted(max(typical))}"
+        else:
+            typical_text = "not at tt"
         if bench in SINGLE_RUN:
             low = high = "one run"
         elif corners == ["tt"]:

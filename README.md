@@ -31,9 +31,9 @@ SEL -------------------------------------->|   C2, select gates, phase switches 
 The core (`capmon_bias` and `capmon_pair`) is drawn by `layout/capmon_core.tcl`, a Magic
 batch script that uses the PDK's device generators, and `make layout` writes
 `build/layout/capmon_core.gds`. C1 and C2 are each two 3.39 um units in a C1 C2 / C2 C1
-cross-quad inside a ring of twelve dummy units. One shielded met4 lead per capacitor runs
-down the centre channel, and the two leads cross in mirror image, so T1 and T2 each
-extract to 7.98 fF. Every whole-macro testbench simulates the extracted core, with
+cross-quad inside a ring of twelve dummy units. One met4 lead per capacitor runs down the
+centre channel, and the two leads cross in mirror image, so T1 and T2 each extract to
+7.92 fF. Every whole-macro testbench simulates the extracted core, with
 capacitance only. The clock generator is drawn the same way by `layout/capmon_clkgen.tcl`
 (`build/layout/capmon_clkgen.gds`), in one NMOS and one PMOS row with the PH1 and PH2
 halves mirrored about the input inverter. Every testbench of `signoff/capmon.toml` simulates its extraction, and
@@ -209,9 +209,9 @@ gate of zero cycles ends the measurement with `done` and `error`.
 
 The waits come from the worst corner of the model's fits (ss_cold, the `model_fit`
 testbench on the extracted core and clock generator and the schematic ring, through
-`make model-params` on the work tree of commit d0be69f, as `model/params/ss_cold.svh` says):
-307 cycles after reset, the bias loop's start-up dead time of 3.09 us plus 8.5 lag time
-constants of 0.357 us, and 108 cycles (6 time constants) after each SEL change. A gate of
+`make model-params` on commit 817b794, as `model/params/ss_cold.svh` says): 309 cycles
+after reset, the bias loop's start-up dead time of 3.35 us plus 8.5 lag time constants of
+0.331 us, and 100 cycles (6 time constants) after each SEL change. A gate of
 15,000 cycles (300 us) counts about 2,390 edges at ss_cold (the sequencer testbench around
 the model, CI run of 49a5e52), so one
 count there is 0.04% of C at an alpha of 1.12, within the 0.05% that a production gate must
@@ -235,7 +235,9 @@ resolve.
 `flow/run.sh` takes the sequencer through the stock OpenROAD flow on sky130hd (slow corner
 `ss_n40C_1v60`, fast corner `ff_n40C_1v95`, clk at 20 ns and the ring at 45 ns, 22.2 MHz,
 above its highest frequency over corners and crossings, 20.4 MHz at fs and 85 C in the
-function testbench on the extracted core, in the crossings record made on commit c4883e2).
+function testbench on the extracted core, in the crossings record made on commit c4883e2,
+before the changes to the bias pair and the ring lowered the ring's frequency at the locked
+corners by 5 to 10%).
 The slacks are in the results table above. The two
 clocks meet only at the synchronisers and the handshake, and each crossing is bounded to
 10 ns. The `flow` testbench runs it from source and times the routed result at each corner
@@ -283,7 +285,11 @@ draws its plots into `doc/` from the sign-off run in `build/signoff`, and `make 
 doing the same into `build/datasheet`, so that a run the script cannot read fails. `make crossings`, outside CI, runs the blocks and the function testbench at
 the crossings of the process, supply and temperature ends, and the start-up testbench
 under mismatch, and types out the tables that the crossings record in `doc/` quotes; it exits
-non-zero while any figure there misses or is missing.
+non-zero while any figure there misses or is missing. `make numerical-error`, outside CI,
+runs the linearity, alpha and function testbenches again at reltol 1e-5 with maximum steps
+of 0.2 and 0.5 ns, and records each figure's numerical error against a third of its row's
+margin in `doc/numerical_error.csv`; `NUMERICAL_ERROR="--benches alpha --cases tt"` runs a
+part of it.
 
 ## Files
 
