@@ -35,6 +35,33 @@ c4883e2's circuit (the ring's output chain on the filtered rail). It ran until 2
 supply ramp's end and the clock's start, so it reads 0 where the ring was within 10% of
 its final frequency before that moment.
 
+The tables under "Findings" predate both the drawn clock generator and the changes of
+the bias pair, the ring's VBN leg and its loads (commit 817b794), and were not rerun on the
+changed circuit. The core's gain under mismatch below is from the changed circuit.
+
+Core gain under mismatch at ff, 1.98 V, -40 C
+---------------------------------------------
+
+``python3 scripts/crossings_run.py --cores 8 offset_mismatch`` ran the offset testbench
+with 30 fixed-seed samples of transistor mismatch at ff_cold_high_vdd (``signoff sim
+crossings/capmon_crossings.toml offset --corner ff_cold_high_vdd --samples 30``) on
+2026-12-26 at 04:20 UTC, on commit f464888's circuit, and ``scripts/crossings_table.py``
+typed out the table from its logs. The offset testbench's ``offset_gain`` is the extracted
+core's dlnI/dlnC at C2 + 1% with C2 selected.
+
+=======================  =======  =======  ========  =======  ======
+Figure                   Samples  Lowest   Mean      Highest  Sigma
+=======================  =======  =======  ========  =======  ======
+dlnI/dlnC (offset_gain)  30       1.035    1.089     1.158    0.0294
+offset_signed_pct        30       -0.0545  0.000849  0.0291
+=======================  =======  =======  ========  =======  ======
+
+The spread is 2.7% (one sigma) about the mean. The whole macro reads alpha_select 1.029 at
+this crossing without mismatch (row ``function_fast_cold``, CI run of commit 2867949), so
+the ring passes on 0.945 of the core's gain there, and the lowest sample's core gain would
+read about 0.98 through the ring, above the specification's 0.9. The 3-sigma figure of
+offset_mismatch there is -0.053% to 0.055%, against 0.5%.
+
 Findings
 --------
 

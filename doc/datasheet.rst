@@ -75,7 +75,7 @@ After a SEL edge the frequency holds for about 0.3 us, makes 88% of its step by 
 then settles with a time constant of about 0.26 us (function testbench at each corner on
 the extracted core and clock generator, the figures behind the testbenches' waits), as the
 step response below shows for the CI run. The
-sequencer waits 2.16 us after each change of SEL before its gate opens. After the supply
+sequencer waits 2.0 us after each change of SEL before its gate opens. After the supply
 ramp or the clock's start, the ring reaches 90% of its final frequency within 4 us (row
 ``startup``). The testbenches take their first window about 6 us after the later of the
 two, when the bias has settled to within 5 ppm.
@@ -164,13 +164,13 @@ when a step of the handshake takes longer than TIMEOUT_CYCLES (a dead ring). ``n
      - Default
      - Meaning
    * - SETTLE_RESET_CYCLES
-     - 307
-     - wait after reset, 6.14 us: the bias's start-up dead time of 3.09 us at ss_cold plus
-       8.5 loop time constants of 0.357 us, both fitted by the model_fit testbench on the
+     - 309
+     - wait after reset, 6.18 us: the bias's start-up dead time of 3.35 us at ss_cold plus
+       8.5 loop time constants of 0.331 us, both fitted by the model_fit testbench on the
        extracted core (``model/params/ss_cold.svh``)
    * - SETTLE_SELECT_CYCLES
-     - 108
-     - wait after each change of ``sel``, 2.16 us or 6 loop time constants
+     - 100
+     - wait after each change of ``sel``, 2.0 us or 6 loop time constants
    * - TIMEOUT_CYCLES
      - 256
      - longest wait for each step of the handshake, 5.12 us
@@ -185,7 +185,7 @@ MHz. Choose the gate at the slowest corner, |slow_corner|, where the ring runs a
 |example_resolution| of C and the gate resolves mismatch better than 0.05% of C. Each
 count is quantized to whole ring cycles, so ``diff`` is off by less than two counts, and
 by 0.41 count rms when the gate edges fall at random against the ring. A whole measurement
-takes a little over twice ``gate_cycles`` plus 2 x 108 cycles. The longest gate of 65,535
+takes a little over twice ``gate_cycles`` plus 2 x 100 cycles. The longest gate of 65,535
 cycles (1.31 ms) stays far below the 20-bit count at the fastest corner.
 
 Electrical characteristics
@@ -206,23 +206,22 @@ Where the specification is not met
 ----------------------------------
 
 The list at the end of the tables names every row that the run misses, and
-``signoff/pending`` gives the reason and the attempts for each. It holds three rows:
+``signoff/pending`` gives the reason and the attempts for each. One row of the tables is
+missed:
 
 - ``timestep``. At the testbenches' simulator setting (reltol 3e-4, 0.2 ns maximum step)
-  the ring frequency at tt reads up to 299 ppm above a converged record at reltol 1e-5,
-  against 20 ppm, and alpha_select 0.055% above it (design notes, section "Time-step row
-  judged against reltol 1e-5"). The absolute frequencies in the tables carry that error.
-  No row needs the absolute frequency to better than 1%.
-- ``ring_gain`` at ff_hot. The ring block alone, on its stand-in bias, stays under the
-  0.9 budget there, while the whole macro still gives the alpha in the table.
-- ``ring_ripple`` at ss_cold. On its stand-in bias the ring block runs close to 50/8 MHz,
-  and the measurement cannot separate the ring's eighth harmonic from the ripple.
+  the ring frequency at tt reads up to 123 ppm from a converged record at reltol 1e-5,
+  against 20 ppm, and alpha_select 0.007% from it (design notes, section "Time-step row
+  judged against reltol 1e-5"). The absolute frequencies in the tables carry an error of
+  that size. No row needs the absolute frequency to better than 1%.
 
-Row ``subharmonic`` reads as met, but its margin at ss_cold and ff_hot lies within a swing
-of about 70 ppm that the simulator's time steps put on the ring (design notes, section
-"The ring is pulled by the simulator's time steps"). The crossings record shows
-``settle_function`` missed at two crossings of the process, supply and temperature ends
-(45 and 56 ppm, against 20), in a run made before the clock generator was drawn.
+``signoff/pending`` also lists two records that were not made on this circuit. The
+crossings of the process, supply and temperature ends were last run before the clock
+generator was drawn and before the bias pair and the ring changed, so the tables hold the
+locked corners and the one crossing with its own row (``function_fast_cold``, ff at 1.98 V
+and -40 C). The record of every ratio figure's numerical error against reltol 1e-5 holds
+only the alpha testbench at tt, where alpha at reltol 1e-3 reads within 1% of the
+converged figure.
 
 Plots
 -----

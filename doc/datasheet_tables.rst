@@ -1,24 +1,24 @@
-.. written by scripts/datasheet.py from build/signoff (CI run of commit a533b30)
+.. written by scripts/datasheet.py from build/signoff (CI run of commit 2867949)
 
-.. |model_sweep| replace:: commit 4074a74
-.. |model_params| replace:: at commit d0be69f with local changes
+.. |model_sweep| replace:: commit 74e77b2
+.. |model_params| replace:: at commit 817b794
 .. |slow_corner| replace:: ss_cold
-.. |slow_frequency| replace:: 7.80 MHz
-.. |slow_alpha| replace:: 1.12
+.. |slow_frequency| replace:: 7.43 MHz
+.. |slow_alpha| replace:: 1.11
 .. |example_gate| replace:: 15,000
 .. |example_time| replace:: 300 us
-.. |example_counts| replace:: 2,339
-.. |example_resolution| replace:: 0.038%
-.. |core_size| replace:: 88.1 um by 74.1 um
+.. |example_counts| replace:: 2,228
+.. |example_resolution| replace:: 0.040%
+.. |core_size| replace:: 88.1 um by 73.8 um
 .. |clkgen_size| replace:: 44.1 um by 12.5 um
-.. |linearity_run| replace:: CI run of commit a533b30
-.. |alpha_run| replace:: CI run of commit a533b30
-.. |alpha_model_run| replace:: CI run of commit a533b30
-.. |startup_run| replace:: CI run of commit a533b30
-.. |step_run| replace:: CI run of commit a533b30
-.. |model_run| replace:: CI run of commit a533b30
+.. |linearity_run| replace:: CI run of commit 2867949
+.. |alpha_run| replace:: CI run of commit 2867949
+.. |alpha_model_run| replace:: CI run of commit 2867949
+.. |startup_run| replace:: CI run of commit 2867949
+.. |step_run| replace:: CI run of commit 2867949
+.. |model_run| replace:: CI run of commit 2867949
 
-Every figure in these tables is from the CI run of commit a533b30. Min and Max are the smallest and largest value over the three corners, and Typ gives every value at tt. The sequencer and flow rows come from one run each. The Source column says what the testbench simulates, and the Status column judges the row against its limit in the specification or the project's own rows.
+Every figure in these tables is from the CI run of commit 2867949. Min and Max are the smallest and largest value over the three corners, and Typ gives every value at tt. The sequencer and flow rows come from one run each. The Source column says what the testbench simulates, and the Status column judges the row against its limit in the specification or the project's own rows.
 
 .. list-table:: Electrical characteristics
    :header-rows: 1
@@ -34,36 +34,45 @@ Every figure in these tables is from the CI run of commit a533b30. Min and Max a
      - Source
      - Testbench
    * - Sensitivity through SEL, C2 = C1 + 2% (``function``)
-     - 1.012
-     - 1.142
-     - 1.142
+     - 1.011
+     - 1.108
+     - 1.123
      - none
      - at least 0.9
      - met
      - extracted core and clock generator, schematic ring
      - function
+   * - Sensitivity through SEL at ff, 1.98 V and -40 C (``function_fast_cold``)
+     - 1.029
+     - not at tt
+     - 1.029
+     - none
+     - at least 1
+     - met
+     - extracted core and clock generator, schematic ring
+     - function
    * - Sensitivity at dC/C of +1% and -1% (``alpha``)
-     - 1.001
-     - 1.128 to 1.136
-     - 1.142
+     - 1.002
+     - 1.095 to 1.108
+     - 1.13
      - none
      - at least 0.9, stretch 1.2 at tt
      - met, stretch missed
      - extracted core and clock generator, schematic ring
      - alpha
    * - Spread of the step sensitivity, dC/C from -2% to +2% (``linearity``)
-     - 1.174
-     - 2.031
-     - 2.488
+     - 0.7285
+     - 1.487
+     - 1.522
      - %
      - at most 10
      - met
      - extracted core and clock generator, schematic ring
      - linearity
    * - Spread of the step sensitivity on 50/N MHz, dC/C from -1% to +1% (``subharmonic``)
-     - 3.02
-     - 3.02
-     - 9.581
+     - 0.7846
+     - 0.7846
+     - 2.995
      - %
      - at most 10
      - met
@@ -71,7 +80,7 @@ Every figure in these tables is from the CI run of commit a533b30. Min and Max a
      - linearity
    * - Equal-pair offset referred to C, no mismatch (``offset``)
      - tt only
-     - 0.0009314
+     - 0.004877
      - tt only
      - %
      - at most 0.3, stretch 0.1 at tt
@@ -79,18 +88,18 @@ Every figure in these tables is from the CI run of commit a533b30. Min and Max a
      - extracted core and clock generator
      - offset
    * - Offset from transistor mismatch, mean - 3 sigma to mean + 3 sigma (``offset_mismatch``)
-     - -0.1456
-     - -0.1026 to 0.08922
-     - 0.1241
+     - -0.1375
+     - -0.0627 to 0.06333
+     - 0.1493
      - %
      - -0.5 to 0.5
      - met
      - extracted core and clock generator
      - offset
    * - Ring frequency, dC/C from -1% to +1% (``frequency``)
-     - 7.796
-     - 11.52 to 11.79
-     - 15.56
+     - 7.427
+     - 10.66 to 10.9
+     - 13.99
      - MHz
      - 3 to 30
      - met
@@ -98,71 +107,71 @@ Every figure in these tables is from the CI run of commit a533b30. Min and Max a
      - alpha
    * - Start-up to within 10% of the final frequency (``startup``)
      - 0
-     - 0 to 2.808
-     - 2.808
+     - 0 to 2.499
+     - 2.946
      - us
      - at most 4
      - met
      - extracted core and clock generator, schematic ring
      - startup
    * - Overshoot after a SEL step (``stability``)
-     - 0.2075
-     - 0.2075
-     - 0.2814
+     - 0.1487
+     - 0.1487
+     - 0.2409
      - %
      - at most 20
      - met
      - extracted core and clock generator, schematic ring
      - function
    * - Time to 63% of the step after SEL (``function.loop_tau_us``)
-     - 0.588
-     - 0.6563
-     - 0.6982
+     - 0.5328
+     - 0.6398
+     - 0.7214
      - us
      - none
      - no limit
      - extracted core and clock generator, schematic ring
      - function
    * - Change of f2 with the SEL edge in PH2 instead of PH1 (``sel_phase``)
-     - 1.01
-     - 1.01
-     - 12.95
+     - 2.297
+     - 2.297
+     - 13.83
      - ppm
      - at most 100
      - met
      - extracted core and clock generator, schematic ring
      - function
    * - Change between the last two 20-period windows (``settle_function``)
-     - 5.076
-     - 5.229
-     - 13.32
+     - 3.127
+     - 3.127
+     - 10.47
      - ppm
      - at most 20
      - met
      - extracted core and clock generator, schematic ring
      - function
    * - Supply power at 1.8 V and 27 C (``power``)
-     - 56.69
-     - 56.98
-     - 58.2
+     - 61.95
+     - 63.34
+     - 65.89
      - uW
      - at most 150
      - met
      - extracted core and clock generator, schematic ring
      - power
    * - Bias current with C1 selected (``core.bias_ua``)
-     - 0.3803
-     - 0.4435
-     - 0.4585
+     - 0.4907
+     - 0.5764
+     - 0.592
      - uA
      - none
      - no limit
      - extracted core and clock generator
      - core
    * - Model alpha against the transistors (``model_agreement``)
-     - 0.1466
-     - 0.1466
-     - 0.7365
+     - 1.122
+     - 1.389
+     - 1.501
      - %
      - at most 10
      - met
@@ -201,35 +210,35 @@ Every figure in these tables is from the CI run of commit a533b30. Min and Max a
      - extracted clock generator
      - clkgen
    * - Ring transfer dln f/dln I (``ring_gain``)
-     - 0.8945
-     - 0.9684
-     - 1
+     - 0.9082
+     - 0.9402
+     - 0.9567
      - none
      - at least 0.9
-     - missed at ff_hot
+     - met
      - schematic ring
      - ring
    * - 50 MHz ripple on the starve current (``ring_ripple``)
-     - 2.46e-5
-     - 2.46e-5
-     - 0.002599
+     - 3.716e-5
+     - 3.716e-5
+     - 4.676e-5
      - none
      - at most 0.0001
-     - missed at ss_cold
+     - met
      - schematic ring
      - ring
    * - Start-up leg current left over, share of the bias (``startup_leg``)
-     - 0.0004311
-     - 0.2327
-     - 22.35
+     - 0.0003232
+     - 0.1639
+     - 12.53
      - ppm
      - at most 1000
      - met
      - extracted core and clock generator
      - core
-   * - Change of f when the maximum time step is halved (``timestep``)
+   * - Change of f from reltol 1e-5 at the same maximum step (``timestep``)
      - tt only
-     - 4556
+     - 123.4
      - tt only
      - ppm
      - at most 20
@@ -238,7 +247,7 @@ Every figure in these tables is from the CI run of commit a533b30. Min and Max a
      - function
    * - Equal-pair offset, drawn core configuration (``offset`` of capmon_core)
      - tt only
-     - 0.005024
+     - 0.0175
      - tt only
      - %
      - at most 0.3
@@ -255,9 +264,9 @@ Every figure in these tables is from the CI run of commit a533b30. Min and Max a
      - extracted core
      - coupling
    * - Model alpha from the block fits (``model_fit_alpha``)
-     - 1.014
-     - 1.13 to 1.134
-     - 1.134
+     - 0.9857
+     - 1.088 to 1.091
+     - 1.116
      - none
      - at least 0.9
      - met
@@ -315,7 +324,7 @@ Every figure in these tables is from the CI run of commit a533b30. Min and Max a
      - flow
    * - Setup slack, slow corner, 5% derate (``flow_setup_slow``)
      - one run
-     - 8.204
+     - 8.201
      - one run
      - ns
      - at least 0
@@ -324,7 +333,7 @@ Every figure in these tables is from the CI run of commit a533b30. Min and Max a
      - flow
    * - Hold slack, slow corner, 5% derate (``flow_hold_slow``)
      - one run
-     - 0.1314
+     - 0.1566
      - one run
      - ns
      - at least 0
@@ -333,7 +342,7 @@ Every figure in these tables is from the CI run of commit a533b30. Min and Max a
      - flow
    * - Setup slack, fast corner, 5% derate (``flow_setup_fast``)
      - one run
-     - 9.483
+     - 9.484
      - one run
      - ns
      - at least 0
@@ -342,7 +351,7 @@ Every figure in these tables is from the CI run of commit a533b30. Min and Max a
      - flow
    * - Hold slack, fast corner, 5% derate (``flow_hold_fast``)
      - one run
-     - 0.0893
+     - 0.1038
      - one run
      - ns
      - at least 0
@@ -352,6 +361,4 @@ Every figure in these tables is from the CI run of commit a533b30. Min and Max a
 
 Rows not met:
 
-- ring_gain (capmon) is missed at ff_hot
-- ring_ripple (capmon) is missed at ss_cold
 - timestep (capmon) is missed at tt

@@ -1262,6 +1262,11 @@ None meets 20 ppm. The error falls from 299 ppm at reltol 3e-4 to 59 ppm at 3e-5
 20 ppm needs a setting close to the reference itself, at about three times the CPU of every
 whole-macro testbench, which CI cannot pay. The row stays on ``signoff/pending`` with these attempts.
 
+On the changed circuit (the pair at W/L 1/6, the ring's VBN leg at l=6 and 60 fF loads)
+the CI run of commit 2867949 reads 123 ppm, f1 10.7836 MHz against 10.7823 MHz and
+alpha_select 1.10793 against 1.10801. The reference run took 1,068 CPU s against 372 s
+for the PH1 run at the testbench setting.
+
 Bias pair moved toward strong inversion
 ---------------------------------------
 
@@ -1462,3 +1467,54 @@ three places, none of which was drawn:
 - A ring whose N and P chains give a gain of 1 at every corner. The short VBN leg gave
   1.17 at tt but 0.96 at the crossing. The same balance at every corner needs the two
   chains built from equal device types, which is a change of the ring's architecture.
+
+CPU after the changes for alpha
+-------------------------------
+
+The clean-clone CI run of commit 2867949 took 3,842 s (64 minutes) on 8 cores, against
+3,477 s for a533b30, and printed these ngspice CPU seconds for ``signoff/capmon.toml``
+(wall seconds for the plain decks and the logic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Runs
+     - CPU s, a533b30
+     - CPU s, 2867949
+   * - ``linearity`` (with the subharmonic sweep)
+     - 3
+     - 9,780
+     - 10,041
+   * - ``offset``
+     - 91
+     - 6,101
+     - 6,234
+   * - ``function`` (with the reference run at tt and the run at ff, 1.98 V, -40 C)
+     - 4
+     - 2,734
+     - 3,834
+   * - ``alpha``
+     - 3
+     - 1,030
+     - 1,032
+   * - ``model``, ``model_fit``, ``whole``, ``core``
+     - 12
+     - 1,989
+     - 2,036
+   * - plain decks and logic (start-up, power, ring, clock generator, sequencer, flow)
+     - 23
+     - 2,639
+     - 2,813
+
+The reference run at reltol 1e-5 took 1,068 CPU s against 419 s for the half-step run it
+replaced, and the row at -40 C adds one PH1 run of about 450 s. signoff starts the runs of
+project rows last, in their order in the configuration. The first CI run of this circuit
+(commit f464888) had the new row among the later project rows, and its run at -40 C ran
+alone for its last 6 minutes, so the row now comes first among them, which brought its end
+within about 2 minutes of the other runs. That first run also failed its datasheet check,
+because the datasheet script read every row's figure at tt, and a row judged at one
+crossing has none. The 60-minute limit is missed by 4 minutes. The savings that the
+numerical-error record could show (shorter waits where the noise allows, one window a point
+in the alpha testbench, whose second window feeds no row) are not taken, because that record
+was not run on this circuit.

@@ -4,7 +4,7 @@ capmon is a MIM capacitor-mismatch monitor for SKY130, a hard macro for an optic
 receiver chip. It turns the mismatch between two 50 fF `cap_mim_m3_1` capacitors into a
 shift of a ring-oscillator frequency, so that production test can track the matching of
 the receiver's capacitor DACs. A switched-capacitor beta-multiplier sets a bias current of
-about 0.44 uA at tt (core testbench, CI run below) from the selected capacitor, switched at 50 MHz, and a current-starved ring
+about 0.58 uA at tt (core testbench, CI run below) from the selected capacitor, switched at 50 MHz, and a current-starved ring
 oscillator runs at a frequency set by that current. With SEL low the bias runs on C1, with
 SEL high on C2, and the fractional frequency difference divided by the sensitivity alpha
 reads dC/C.
@@ -60,10 +60,10 @@ its sequencer and gives the electrical table and curves over corners.
 
 ## Results
 
-Every figure below is from the CI sign-off run of commit a533b30 (`.ci/run` in a clean
+Every figure below is from the CI sign-off run of commit 2867949 (`.ci/run` in a clean
 clone with an empty HOME, which runs `signoff run` on the three configurations), from
-ngspice with the kit's models unless its Source says otherwise. The run of 49a5e52, which
-the design notes also quote, read the same figures. `scripts/results_table.py` typed the tables out from that run's
+ngspice with the kit's models unless its Source says otherwise. The run of f464888, with
+the same circuit and testbenches, read the same figures. `scripts/results_table.py` typed the tables out from that run's
 `values.csv` of each configuration. Each cell is the worst value at that corner (the range,
 for a row with two bounds), and each row names its testbench in the configuration. The
 Source column says what the testbench simulates: the whole-macro testbenches read the
@@ -71,52 +71,54 @@ extractions of the drawn core and clock generator, with capacitance only, and th
 schematics of the ring and the kit's logic cells. offset_mismatch is the mean and 3 sigma
 of 30 seeded samples at each corner. Rows after power up to flow_hold_fast are the
 specification's model and logic rows, and the rows after them are the project's own:
-whole_counts for the whole circuit with its sequencer, model_fit_alpha, which the planted
-select-gate fault moves, and the budgets. The sequencer and flow rows come from one run
+function_fast_cold, alpha_select at ff, 1.98 V and -40 C (shown under ff_hot), where it is
+lowest, whole_counts for the whole circuit with its sequencer, model_fit_alpha, which the
+planted select-gate fault moves, and the budgets. The sequencer and flow rows come from one run
 each, shown under tt.
 
 `signoff/capmon.toml`:
 
 | Row | tt | ss_cold | ff_hot | Limit | Unit | Source |
 |---|---|---|---|---|---|---|
-| function_typ | 1.142 |  |  | at least 0.9 |  | extracted capmon_core, capmon_clkgen, other cells schematic |
-| function | 1.142 | 1.122 | 1.012 | at least 0.9 |  | extracted capmon_core, capmon_clkgen, other cells schematic |
-| alpha | 1.128 | 1.124 | 1.001 | at least 0.9 |  | extracted capmon_core, capmon_clkgen, other cells schematic |
-| alpha_stretch (stretch) | 1.128 |  |  | at least 1.2 |  | extracted capmon_core, capmon_clkgen, other cells schematic |
-| linearity | 2.031 | 1.174 | 2.488 | at most 10 | % | extracted capmon_core, capmon_clkgen, other cells schematic |
-| offset | 0.0009314 |  |  | at most 0.3 | % | extracted capmon_core, capmon_clkgen, other cells schematic |
-| offset_stretch (stretch) | 0.0009314 |  |  | at most 0.1 | % | extracted capmon_core, capmon_clkgen, other cells schematic |
-| offset_mismatch | -0.1026 to 0.08922 | -0.1456 to 0.1241 | -0.02224 to 0.02283 | -0.5 to 0.5 | % | extracted capmon_core, capmon_clkgen, other cells schematic |
-| frequency | 11.52 to 11.79 | 7.796 to 7.975 | 15.25 to 15.56 | 3 to 30 | MHz | extracted capmon_core, capmon_clkgen, other cells schematic |
-| startup | 2.808 | 2.431 | 1.919 | at most 4 | us | extracted capmon_clkgen, capmon_core, other cells schematic |
-| stability | 0.2075 | 0.2476 | 0.2814 | at most 20 | % | extracted capmon_core, capmon_clkgen, other cells schematic |
-| power | 56.98 | 58.2 | 56.69 | at most 150 | uW | extracted capmon_clkgen, capmon_core, other cells schematic |
-| model_agreement | 0.1466 | 0.7251 | 0.7365 | at most 10 | % | extracted capmon_core, capmon_clkgen, other cells schematic, and the real-number model in Icarus |
+| function_typ | 1.108 |  |  | at least 0.9 |  | extracted capmon_core, capmon_clkgen, other cells schematic |
+| function | 1.108 | 1.123 | 1.011 | at least 0.9 |  | extracted capmon_core, capmon_clkgen, other cells schematic |
+| alpha | 1.095 | 1.11 | 1.002 | at least 0.9 |  | extracted capmon_core, capmon_clkgen, other cells schematic |
+| alpha_stretch (stretch) | 1.095 |  |  | at least 1.2 |  | extracted capmon_core, capmon_clkgen, other cells schematic |
+| linearity | 1.487 | 0.7285 | 1.522 | at most 10 | % | extracted capmon_core, capmon_clkgen, other cells schematic |
+| offset | 0.004877 |  |  | at most 0.3 | % | extracted capmon_core, capmon_clkgen, other cells schematic |
+| offset_stretch (stretch) | 0.004877 |  |  | at most 0.1 | % | extracted capmon_core, capmon_clkgen, other cells schematic |
+| offset_mismatch | -0.0627 to 0.06333 | -0.1375 to 0.1493 | -0.02755 to 0.03328 | -0.5 to 0.5 | % | extracted capmon_core, capmon_clkgen, other cells schematic |
+| frequency | 10.66 to 10.9 | 7.427 to 7.595 | 13.71 to 13.99 | 3 to 30 | MHz | extracted capmon_core, capmon_clkgen, other cells schematic |
+| startup | 2.499 | 2.946 | 1.279 | at most 4 | us | extracted capmon_clkgen, capmon_core, other cells schematic |
+| stability | 0.1487 | 0.2409 | 0.1917 | at most 20 | % | extracted capmon_core, capmon_clkgen, other cells schematic |
+| power | 63.34 | 65.89 | 61.95 | at most 150 | uW | extracted capmon_clkgen, capmon_core, other cells schematic |
+| model_agreement | 1.389 | 1.122 | 1.501 | at most 10 | % | extracted capmon_core, capmon_clkgen, other cells schematic, and the real-number model in Icarus |
 | sequencer_bench | 0 |  |  | at most 0 |  | RTL and the model in Icarus |
 | sequencer_reset | 0 |  |  | at most 0 |  | RTL and the model in Icarus |
 | flow_routed | 0 |  |  | at most 0 |  | RTL through the stock flow |
-| flow_setup_slow | 8.204 |  |  | at least 0 | ns | RTL through the stock flow |
-| flow_hold_slow | 0.1314 |  |  | at least 0 | ns | RTL through the stock flow |
-| flow_setup_fast | 9.483 |  |  | at least 0 | ns | RTL through the stock flow |
-| flow_hold_fast | 0.0893 |  |  | at least 0 | ns | RTL through the stock flow |
+| flow_setup_slow | 8.201 |  |  | at least 0 | ns | RTL through the stock flow |
+| flow_hold_slow | 0.1566 |  |  | at least 0 | ns | RTL through the stock flow |
+| flow_setup_fast | 9.484 |  |  | at least 0 | ns | RTL through the stock flow |
+| flow_hold_fast | 0.1038 |  |  | at least 0 | ns | RTL through the stock flow |
+| function_fast_cold |  |  | 1.029 | at least 1.0 |  | extracted capmon_core, capmon_clkgen, other cells schematic |
 | whole_counts | 0 | 0 | 0 | at most 0 |  | extracted capmon_core, capmon_clkgen, other cells schematic |
-| model_fit_alpha | 1.13 | 1.121 | 1.014 | at least 0.9 |  | extracted capmon_core, capmon_clkgen, other cells schematic, and the real-number model in Icarus |
-| startup_leg | 0.2327 | 0.0004311 | 22.35 | at most 1000 | ppm | extracted capmon_core, capmon_clkgen, other cells schematic |
-| subharmonic | 3.02 | 9.407 | 9.581 | at most 10 | % | extracted capmon_core, capmon_clkgen, other cells schematic |
-| sel_phase | 1.01 | 12.95 | 1.838 | at most 100 | ppm | extracted capmon_core, capmon_clkgen, other cells schematic |
-| timestep | 4556 |  |  | at most 20 | ppm | extracted capmon_core, capmon_clkgen, other cells schematic |
-| settle_function | 5.229 | 13.32 | 5.076 | at most 20 | ppm | extracted capmon_core, capmon_clkgen, other cells schematic |
-| settle_offset | 4.808 |  |  | at most 20 | ppm | extracted capmon_core, capmon_clkgen, other cells schematic |
+| model_fit_alpha | 1.088 | 1.115 | 0.9857 | at least 0.9 |  | extracted capmon_core, capmon_clkgen, other cells schematic, and the real-number model in Icarus |
+| startup_leg | 0.1639 | 0.0003232 | 12.53 | at most 1000 | ppm | extracted capmon_core, capmon_clkgen, other cells schematic |
+| subharmonic | 0.7846 | 1.787 | 2.995 | at most 10 | % | extracted capmon_core, capmon_clkgen, other cells schematic |
+| sel_phase | 2.297 | 13.83 | 4.118 | at most 100 | ppm | extracted capmon_core, capmon_clkgen, other cells schematic |
+| timestep | 123.4 |  |  | at most 20 | ppm | extracted capmon_core, capmon_clkgen, other cells schematic |
+| settle_function | 3.127 | 6.549 | 10.47 | at most 20 | ppm | extracted capmon_core, capmon_clkgen, other cells schematic |
+| settle_offset | 5.458 |  |  | at most 20 | ppm | extracted capmon_core, capmon_clkgen, other cells schematic |
 | nonoverlap_min | 1.057 | 1.768 | 0.7531 | at least 0.5 | ns | extracted capmon_clkgen, other cells schematic |
 | nonoverlap_max | 1.083 | 1.774 | 0.7874 | at most 2 | ns | extracted capmon_clkgen, other cells schematic |
-| ring_gain | 0.9684 | 1 | 0.8945 | at least 0.9 |  | schematic |
-| ring_ripple | 2.46e-05 | 0.002599 | 8.422e-05 | at most 0.0001 |  | schematic |
+| ring_gain | 0.9402 | 0.9567 | 0.9082 | at least 0.9 |  | schematic |
+| ring_ripple | 3.716e-05 | 4.275e-05 | 4.676e-05 | at most 0.0001 |  | schematic |
 
 `signoff/capmon_core.toml` (the drawn core alone):
 
 | Row | tt | ss_cold | ff_hot | Limit | Unit | Source |
 |---|---|---|---|---|---|---|
-| offset | 0.005024 |  |  | at most 0.3 | % | extracted capmon_core, capmon_clkgen, other cells schematic |
+| offset | 0.0175 |  |  | at most 0.3 | % | extracted capmon_core, capmon_clkgen, other cells schematic |
 | coupling | 6e-05 |  |  | at most 0.05 | % | extracted capmon_core |
 
 `signoff/capmon_clkgen.toml` (the drawn clock generator alone):
@@ -126,18 +128,20 @@ each, shown under tt.
 | nonoverlap_min | 1.057 | 1.768 | 0.753 | at least 0.5 | ns | extracted capmon_clkgen, other cells schematic |
 | nonoverlap_max | 1.083 | 1.774 | 0.7876 | at most 2 | ns | extracted capmon_clkgen, other cells schematic |
 
-Rows still missed stand on `signoff/pending` with their reasons: timestep, ring_gain at
-ff_hot and ring_ripple at ss_cold (the ring block on its stand-in bias). The subharmonic
-row reads as met, but its margin at ss_cold and ff_hot lies within a swing of about 70 ppm
-that the simulator's time steps put on the ring, as the design notes show. The crossings
-record lists the misses at the crossings of the ranges.
+The one row still missed, timestep, stands on `signoff/pending` with its reason and
+attempts: at tt the testbench setting reads f up to 123 ppm from reltol 1e-5 at the same
+step, and alpha_select 0.007% from it. The list also names the crossings record and the
+record of each figure's numerical error, neither of which was made on this circuit. The
+core's dlnI/dlnC over 30 mismatch samples at ff, 1.98 V and -40 C reads 1.035 to 1.158
+(doc/crossings.rst).
 
-The run took 58 minutes on 8 cores (3,477 s from the Python tests to the datasheet check),
-against the limit of 60 and the aim of 30. Its testbenches of `signoff/capmon.toml` took
-21,634 ngspice CPU s and 2,639 s of plain decks and logic runs, and the three planted
-faults of that configuration 173 s. The model, model_fit and whole testbenches added
-1,695 ngspice CPU s to the run of 89c2795, which took 54 minutes, and the flow 248 s of
-wall time on two cores. The CPU ledger in the design notes gives the measured cost of each
+The run took 64 minutes on 8 cores (3,842 s from the Python tests to the datasheet check),
+over the limit of 60 and far from the aim of 30. Its testbenches of `signoff/capmon.toml`
+took 23,177 ngspice CPU s and 2,813 s of plain decks and logic runs, and the three planted
+faults of that configuration 183 s. Against the run of a533b30 (58 minutes), the function
+testbench's reference run at reltol 1e-5 and the new row's run at -40 C added 1,100 CPU s,
+and the ring's lower frequency made every whole-macro record longer. The CPU ledger in the
+design notes gives the measured cost of each
 testbench and the steps that would bring it down further.
 
 ## Testbenches
@@ -212,10 +216,9 @@ testbench on the extracted core and clock generator and the schematic ring, thro
 `make model-params` on commit 817b794, as `model/params/ss_cold.svh` says): 309 cycles
 after reset, the bias loop's start-up dead time of 3.35 us plus 8.5 lag time constants of
 0.331 us, and 100 cycles (6 time constants) after each SEL change. A gate of
-15,000 cycles (300 us) counts about 2,390 edges at ss_cold (the sequencer testbench around
-the model, CI run of 49a5e52), so one
-count there is 0.04% of C at an alpha of 1.12, within the 0.05% that a production gate must
-resolve.
+15,000 cycles (300 us) counts about 2,275 edges at ss_cold (the sequencer testbench around
+the model, CI run of 2867949), so one count there is 0.04% of C at an alpha of 1.12, within
+the 0.05% that a production gate must resolve.
 
 | Port | Direction | Width | Description |
 |---|---|---|---|
