@@ -11,8 +11,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 all: test
 
 # function bench at the typical corner: f1, f2 and alpha_select
+# The temperature is named, or signoff would also run the -40 C point of row function_fast_cold.
 sim:
-	$(SIGNOFF) sim signoff/capmon.toml function --corner tt
+	$(SIGNOFF) sim signoff/capmon.toml function --corner tt --at temp=27
 
 test:
 	$(PYTHON) -m pytest -q tests

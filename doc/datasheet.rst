@@ -211,7 +211,8 @@ missed:
 
 - ``timestep``. At the testbenches' simulator setting (reltol 3e-4, 0.2 ns maximum step)
   the ring frequency at tt reads up to 123 ppm from a converged record at reltol 1e-5,
-  against 20 ppm, and alpha_select 0.007% from it (design notes, section "Time-step row
+  against 20 ppm, and alpha_select 0.007% from it (function testbench on the extracted core
+  and clock generator, CI run of commit 2867949) (design notes, section "Time-step row
   judged against reltol 1e-5"). The absolute frequencies in the tables carry an error of
   that size. No row needs the absolute frequency to better than 1%.
 

@@ -233,7 +233,8 @@ Both ring rows are met since the ring's VBN leg runs at l=6 and the block's stan
 was raised from 0.3 uA to 0.475 uA, just under the extracted core's 0.49 to 0.59 uA, which
 puts the block at 9.07, 7.35 and 11.50 MHz at tt, ss_cold and ff_hot, clear of 50/N MHz.
 ring_gain reads 0.940, 0.957 and 0.908, and ring_ripple 3.7e-5, 4.3e-5 and 4.7e-5 (ring,
-``signoff sim`` at each corner on commit 817b794's circuit). At 0.37 uA the block ran at
+``signoff sim`` at each corner on commit 817b794's circuit, the ring's schematic; the CI
+run of 2867949 read the same). At 0.37 uA the block ran at
 7.18 MHz at tt, within 0.5% of 50/7 MHz, and ring_ripple read 2.1e-3 there, which is the
 harmonic that the ripple's window cannot separate, as before at ss_cold.
 
@@ -1322,8 +1323,8 @@ gm1 stays near 2.5 uS, about f C, at every size, so the loop's speed does not ch
 pair row of the drawn core has a 6.6 um pitch that takes no device longer than about
 4.5 um, so the kept size reaches the W/L of l=6 by width instead. On the extracted core
 it gives 0.58 uA at tt, 0.49 uA at ss_cold and 0.59 uA at ff_hot, and dlnI/dlnC of 1.155,
-1.176 and 1.097, against 1.113, 1.123 and 1.067 before (core, ``signoff sim`` at each
-corner). The extracted current is a third above the schematic's because the top plates'
+1.176 and 1.097 (core, ``signoff sim`` at each corner in the work tree of commit ef19d75
+with the new pair), against 1.113, 1.123 and 1.067 in the CI run of a533b30. The extracted current is a third above the schematic's because the top plates'
 8 fF adds to C. It lies above the plan's range of 0.2 to 0.4 uA, which the schematic's 0.43 uA
 already tops, and the ring's current and power rise with it. The gain is smaller than on the schematic, so the narrower width costs
 little, and w=0.5 gave the same alpha at tt and ff_hot in the whole macro. The ring's VBP
@@ -1377,7 +1378,8 @@ A leg of w=1.5 l=6 sits between the two and was kept:
      - 1.036
 
 The alpha columns are the alpha testbench and the last column the function testbench, each
-by ``signoff sim`` in a copy of the work tree with the pair at w=0.66 l=4. A leg of l=6
+by ``signoff sim`` in a copy of the work tree of commit ef19d75 with the pair at w=0.66 l=4,
+on the extracted core and clock generator and the schematic ring. A leg of l=6
 leaves the crossing at 8.66 MHz against 8.23 MHz at ss_cold, too close together for both to
 clear 50/6 MHz from the same side, so the loads were widened to 5.32 um, which puts both
 under 8.33 MHz.
@@ -1454,9 +1456,10 @@ both from the RTL.
 Stretch alpha at tt
 -------------------
 
-Row ``alpha_stretch`` asks 1.2 at tt on the extracted core. The alpha testbench reads 1.10
-to 1.11 there on the changed circuit, against 1.13 before the ring's VBN leg was
-lengthened (alpha, ``signoff sim`` at tt). Reaching 1.2 would take about 8% more, from
+Row ``alpha_stretch`` asks 1.2 at tt on the extracted core. The alpha testbench reads
+1.095 to 1.108 there in the CI run of commit 2867949, on the extracted core and clock
+generator, against 1.17 with the new pair and the old VBN leg (alpha, ``signoff sim`` at tt
+in the work tree). Reaching 1.2 would take about 8% more, from
 three places, none of which was drawn:
 
 - Shorter top-plate leads, with the select gates moved into the array's channel. The
@@ -1518,3 +1521,24 @@ crossing has none. The 60-minute limit is missed by 4 minutes. The savings that 
 numerical-error record could show (shorter waits where the noise allows, one window a point
 in the alpha testbench, whose second window feeds no row) are not taken, because that record
 was not run on this circuit.
+
+Testbench problems met while changing the circuit
+-------------------------------------------------
+
+- At the old 0.37 uA stand-in the ring block ran under 6 MHz at ss_cold, so its 21st rising
+  edge fell after the 5 us record and every measure of the block failed there (ring,
+  ``signoff sim`` at ss_cold). The stand-in of 0.475 uA puts it at 7.35 MHz.
+- The function testbench stops with "record too short" on the schematics at tt, because the
+  timing table holds the extracted macro's frequencies (10.6 MHz then), and the schematic
+  ring runs at 8.8 MHz. Schematic runs of it were made with ``--at temp=27.001``, which
+  falls back to the 5 MHz entry. The table is not changed for the schematic, since every
+  row judges the extracted core.
+- A row with an ``at`` key makes ``signoff sim BENCH --corner C`` run that point beside the
+  corner's own. So ``make sim`` and ``make numerical-error`` now name the temperature of each
+  case, and the record judges a case only by the rows of its own temperature. Before that,
+  the record would have found two function logs at ff_hot and would have judged the 85 C
+  alpha_select against the 1.0 of row ``function_fast_cold``. Neither command had been run
+  on a function case, and both were mended by reading the change.
+- Editing a netlist in the work tree while a ``signoff sim`` was starting let the run read
+  the edited file, so two ring runs meant to compare leg sizes read the same netlist.
+  Every later comparison ran in its own copy of the work tree.

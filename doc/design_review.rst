@@ -256,7 +256,8 @@ later ones from the extracted core where they name it. "CI run" means the sign-o
      - CI had no headroom against its time-out.
      - serious
      - Covered by the CPU ledger in the design notes. This round added the reference run
-       and one crossing row, and lowered the ring frequency by about 5%.
+       and one crossing row and lowered the ring's frequency by 5 to 10%, so the clean-clone
+       CI run of commit 2867949 took 64 minutes, over the 60-minute limit.
      - CI prints the time of each testbench.
    * - DR-23
      - alpha_select read 0.911 at ff, 1.98 V and -40 C on the extracted core.
@@ -266,9 +267,9 @@ later ones from the extracted core where they name it. "CI run" means the sign-o
        to 0.88. The met4 shield between the top-plate leads is gone (7.98 to 7.92 fF a
        plate). Shorter leads need the select gates moved into the array's channel, which
        was not drawn.
-     - Row ``function_fast_cold`` (at least 1.0, ``function`` at ff_hot and -40 C), 1.030
-       in ``signoff sim`` before CI. The spread of dlnI/dlnC under mismatch there is not
-       recorded yet (``signoff/pending``, crossings).
+     - Row ``function_fast_cold`` (at least 1.0, ``function`` at ff_hot and -40 C on the
+       extracted core), 1.029 in the CI run of commit 2867949. dlnI/dlnC of the extracted
+       core over 30 mismatch samples there reads 1.035 to 1.158 (crossings record).
    * - DR-24
      - The crossings record predates the drawn clock generator.
      - moderate
@@ -278,8 +279,9 @@ later ones from the extracted core where they name it. "CI run" means the sign-o
      - A lower bias at 0.2 uA would move the pair toward weak inversion.
      - serious
      - K stays 4 and the pair's W/L falls, so the current rose to 0.58 uA at tt on the
-       extracted core (0.43 uA on the schematic) and dlnI/dlnC to 1.155. gm1 stays near
-       f C, and the loop's time constant reads 0.63 us at the crossing.
+       extracted core (0.43 uA on the schematic) and dlnI/dlnC to 1.155 (core, CI run of
+       2867949). gm1 stays near f C, and the loop's time constant reads 0.63 us at the
+       crossing (function, same run).
      - Rows ``stability``, ``startup`` and ``function_fast_cold``. Start-up under mismatch
        was not rerun (crossings).
    * - B-1

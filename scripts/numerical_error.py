@@ -48,6 +48,8 @@ FIGURES = {
                  "sel_phase_ppm": [""], "f1_mhz": [""]},
     "alpha": {"alpha": ["dC/C +1%", "dC/C -1%"], "f_mhz": ["dC/C 0", "dC/C +1%", "dC/C -1%"]},
 }
+# At a corner moved to another temperature the function testbench runs PH1 alone.
+MOVED_ONLY_PH1 = {"function": ["sel_phase_ppm"]}
 # absolute frequencies, whose error also goes into the datasheet in ppm
 FREQUENCIES = {"function.f1_mhz", "alpha.f_mhz"}
 
@@ -97,9 +99,16 @@ def parse_cpu(text):
     return {name: float(seconds) for name, seconds in CPU_LINE.findall(text)}
 
 
-def check_figures(bench, figures):
+def wanted(bench, case=None):
+    """Figures of a testbench in a case, by name, with a label for each value."""
+    moved = case is not None and CASES[case][1] is not None
+    left_out = MOVED_ONLY_PH1.get(bench, []) if moved else []
+    return {name: labels for name, labels in FIGURES[bench].items() if name not in left_out}
+
+
+def check_figures(bench, figures, case=None):
     """Fail unless the testbench printed each wanted figure as often as it has values."""
-    for name, labels in FIGURES[bench].items():
+    for name, labels in wanted(bench, case).items():
         values = figures.get(name, [])
         if len(values) != len(labels):
             raise RecordError(f"{bench}.{name}: {len(values)} values printed, {len(labels)} expected")
@@ -119,9 +128,10 @@ def load_rows(config):
     return rows
 
 
-def rows_for(rows, figure, corner):
-    """Rows that judge figure at corner."""
-    return [row for row in rows if row["figure"] == figure and corner in row.get("corners", [corner])]
+def rows_for(rows, figure, corner, temp=None):
+    """Rows that judge figure at corner, at its own temperature or at temp, which a row's at key names."""
+    return [row for row in rows if row["figure"] == figure and corner in row.get("corners", [corner])
+            and row.get("at", {}).get("temp") == temp]
 
 
 def limit_text(row):
@@ -203,10 +213,13 @@ class Run:
         return f"{self.bench}/{self.case}/{self.setting}"
 
     def command(self, signoff, config):
+        # Name the temperature even at the corner's own, because signoff otherwise runs the
+        # at points of other rows beside it (function at -40 C for function_fast_cold).
+        from harness import CORNER_POINTS
         corner, temp, _ = CASES[self.case]
-        words = [signoff, "sim", str(config), self.bench, "--corner", corner]
-        if temp is not None:
-            words += ["--at", f"temp={temp}"]
+        own = CORNER_POINTS[corner][1]
+        words = [signoff, "sim", str(config), self.bench, "--corner", corner,
+                 "--at", f"temp={own if temp is None else temp}"]
         return words + ["--out", str(self.folder)]
 
     def results(self):
@@ -217,7 +230,7 @@ class Run:
         text = logs[0].read_text(errors="replace")
         try:
             figures = parse_figures(text)
-            check_figures(self.bench, figures)
+            check_figures(self.bench, figures, self.case)
         except RecordError as error:
             raise RecordError(f"{self.name}: {error} ({logs[0]})") from None
         return figures, parse_cpu(text)
@@ -313,11 +326,11 @@ def record_lines(benches, cases, results, rows):
         for case in cases:
             corner, temp, _ = CASES[case]
             by_setting = {setting: results[(bench, case, setting)] for setting in SETTING_NAMES}
-            for name, labels in FIGURES[bench].items():
+            for name, labels in wanted(bench, case).items():
                 figure = f"{bench}.{name}"
                 for index, label in enumerate(labels):
                     testbench, fine, coarse = (by_setting[setting][name][index] for setting in SETTING_NAMES)
-                    for row in rows_for(rows, figure, corner) or [None]:
+                    for row in rows_for(rows, figure, corner, temp) or [None]:
                         line = {"bench": bench, "figure": figure, "value": label, "case": case, "corner": corner,
                                 "temp": "" if temp is None else temp, "row": row["name"] if row else "",
                                 "stretch": bool(row and row.get("stretch")),

@@ -94,3 +94,25 @@ def test_record_of_one_case(record, cases):
     table = record.rst_table(lines)
     assert table.splitlines()[0] == table.splitlines()[2] == table.splitlines()[-1]
     assert len(table.splitlines()) == 3 + len(lines) + 1
+
+
+def test_moved_corner_drops_ph2_figure_and_takes_its_own_rows(record):
+    figures = {"alpha_select": [1.03], "settle_ppm": [9.9], "overshoot_pct": [0.26], "f1_mhz": [7.93]}
+    record.check_figures("function", figures, "ff_hot_temp_-40")
+    with pytest.raises(record.RecordError):
+        record.check_figures("function", figures, "ff_hot")
+    rows = [{"name": "function", "figure": "function.alpha_select", "min": 0.9},
+            {"name": "function_fast_cold", "figure": "function.alpha_select", "min": 1.0,
+             "corners": ["ff_hot"], "at": {"temp": -40}}]
+    assert [row["name"] for row in record.rows_for(rows, "function.alpha_select", "ff_hot")] == ["function"]
+    assert [row["name"] for row in record.rows_for(rows, "function.alpha_select", "ff_hot", -40)] == [
+        "function_fast_cold"]
+    assert record.rows_for(rows, "function.alpha_select", "tt", -40) == []
+
+
+def test_every_case_names_its_temperature(record):
+    commands = {case: record.Run("function", case, "testbench", None).command("signoff", "config.toml")
+                for case in record.CASES}
+    assert commands["ff_hot"][-4:-2] == ["--at", "temp=85"]
+    assert commands["ff_hot_temp_-40"][-4:-2] == ["--at", "temp=-40"]
+    assert commands["tt"][-4:-2] == ["--at", "temp=27"]

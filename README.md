@@ -33,7 +33,8 @@ batch script that uses the PDK's device generators, and `make layout` writes
 `build/layout/capmon_core.gds`. C1 and C2 are each two 3.39 um units in a C1 C2 / C2 C1
 cross-quad inside a ring of twelve dummy units. One met4 lead per capacitor runs down the
 centre channel, and the two leads cross in mirror image, so T1 and T2 each extract to
-7.92 fF. Every whole-macro testbench simulates the extracted core, with
+7.92 fF (capacitance extraction of `signoff run signoff/capmon_core.toml` in the CI run of
+commit 2867949). Every whole-macro testbench simulates the extracted core, with
 capacitance only. The clock generator is drawn the same way by `layout/capmon_clkgen.tcl`
 (`build/layout/capmon_clkgen.gds`), in one NMOS and one PMOS row with the PH1 and PH2
 halves mirrored about the input inverter. Every testbench of `signoff/capmon.toml` simulates its extraction, and
@@ -132,8 +133,8 @@ The one row still missed, timestep, stands on `signoff/pending` with its reason 
 attempts: at tt the testbench setting reads f up to 123 ppm from reltol 1e-5 at the same
 step, and alpha_select 0.007% from it. The list also names the crossings record and the
 record of each figure's numerical error, neither of which was made on this circuit. The
-core's dlnI/dlnC over 30 mismatch samples at ff, 1.98 V and -40 C reads 1.035 to 1.158
-(doc/crossings.rst).
+extracted core's dlnI/dlnC over 30 mismatch samples at ff, 1.98 V and -40 C reads 1.035 to
+1.158 (offset testbench, run on commit f464888's circuit, doc/crossings.rst).
 
 The run took 64 minutes on 8 cores (3,842 s from the Python tests to the datasheet check),
 over the limit of 60 and far from the aim of 30. Its testbenches of `signoff/capmon.toml`
