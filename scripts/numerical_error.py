@@ -54,6 +54,8 @@ MOVED_ONLY_PH1 = {"function": ["sel_phase_ppm"]}
 FREQUENCIES = {"function.f1_mhz", "alpha.f_mhz"}
 
 FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
+ROW_LINE = re.compile(r"^row (\w+), (.*)$", re.MULTILINE)
+SIM_END = "Not a sign-off."
 CPU_LINE = re.compile(r"^(\S+): ngspice took ([0-9.]+) s CPU", re.MULTILINE)
 
 COLUMNS = ["bench", "figure", "value", "case", "corner", "temp", "row", "stretch", "limit", "unit",
@@ -134,6 +136,30 @@ def rows_for(rows, figure, corner, temp=None):
             and row.get("at", {}).get("temp") == temp]
 
 
+def judges(row, bench, corner, temp=None):
+    """Whether a sign-off run judges row at corner, at its own temperature or at temp."""
+    return (row["figure"].split(".")[0] == bench and corner in row.get("corners", [corner])
+            and row.get("at", {}).get("temp") == temp)
+
+
+def unexplained_exit(text, bench, case, rows):
+    """Problems in a signoff sim log that a failed exit does not owe to rows of other points.
+
+    With --at, signoff sim judges every row of the testbench at the named point, so a row
+    bound to another corner (timestep at tt) reads "not measured" there and the exit is 1.
+    Only a row that the sign-off judges at this case must have been measured.
+    """
+    if SIM_END not in text:
+        return [f"signoff sim did not finish (no '{SIM_END}' line)"]
+    corner, temp, _ = CASES[case]
+    names = {row["name"] for row in rows if judges(row, bench, corner, temp)}
+    problems = [f"row {name} {status.split(':')[0]}" for name, status in ROW_LINE.findall(text)
+                if name in names and status.startswith("not measured")]
+    if not ROW_LINE.search(text):
+        problems.append("no row was judged")
+    return problems
+
+
 def limit_text(row):
     if "min" in row and "max" in row:
         return f"{row['min']:g} to {row['max']:g}"
@@ -197,8 +223,9 @@ def source_stamp():
 
 
 class Run:
-    def __init__(self, bench, case, setting, value):
+    def __init__(self, bench, case, setting, value, rows=()):
         self.bench = bench
+        self.rows = list(rows)
         self.case = case
         self.setting = setting
         self.value = value
@@ -241,13 +268,24 @@ class Run:
         if not path.is_file():
             return False
         record = json.loads(path.read_text())
-        if record.get("stamp") != stamp or record.get("exit") != 0:
+        if record.get("stamp") != stamp or self.exit_problems(record.get("exit")):
             return False
         try:
             self.results()
         except RecordError:
             return False
         return True
+
+    def exit_problems(self, code):
+        """Why signoff's exit code fails this run, or nothing."""
+        if code == 0:
+            return []
+        if code != 1:
+            return [f"exit {code}"]
+        log = ROOT / self.log
+        if not log.is_file():
+            return [f"{self.log} is missing"]
+        return unexplained_exit(log.read_text(errors="replace"), self.bench, self.case, self.rows)
 
     def start(self, signoff, config):
         environment = dict(os.environ)
@@ -270,8 +308,9 @@ class Run:
                   "exit": code, "wall_seconds": round(wall)}
         if (ROOT / self.folder).is_dir():
             (ROOT / self.stamp_file).write_text(json.dumps(record, indent=1) + "\n")
-        if code != 0:
-            return f"signoff exit {code}, see {self.log}"
+        problems = self.exit_problems(code)
+        if problems:
+            return f"signoff exit {code} ({'; '.join(problems)}), see {self.log}"
         try:
             self.results()
         except RecordError as error:
@@ -432,7 +471,7 @@ def main():
                       f'include = "{CONFIG}"\npatience = {PATIENCE}\n')
 
     # skip runs already finished on the same sources
-    runs = [Run(bench, case, setting, values[setting]) for bench in benches for case in cases
+    runs = [Run(bench, case, setting, values[setting], rows) for bench in benches for case in cases
             for setting in reversed(chosen_settings)]
     pending = [run for run in runs if not run.complete(stamp)]
     skipped = [run.name for run in runs if run not in pending]
@@ -447,7 +486,7 @@ def main():
 
     # every setting of each chosen testbench and case must be done, here or earlier
     missing = [f"{bench}/{case}/{setting}" for bench in benches for case in cases for setting in SETTING_NAMES
-               if not Run(bench, case, setting, values[setting]).complete(stamp)]
+               if not Run(bench, case, setting, values[setting], rows).complete(stamp)]
     if missing:
         print(f"numerical-error: record not written, {len(missing)} runs not done on these sources: "
               f"{', '.join(missing)}", flush=True)
@@ -457,7 +496,7 @@ def main():
     for bench in benches:
         for case in cases:
             for setting in SETTING_NAMES:
-                run = Run(bench, case, setting, values[setting])
+                run = Run(bench, case, setting, values[setting], rows)
                 results[(bench, case, setting)], seconds = run.results()
                 cpu[run.folder] = seconds
     lines = record_lines(benches, cases, results, rows)

@@ -116,3 +116,26 @@ def test_every_case_names_its_temperature(record):
     assert commands["ff_hot"][-4:-2] == ["--at", "temp=85"]
     assert commands["ff_hot_temp_-40"][-4:-2] == ["--at", "temp=-40"]
     assert commands["tt"][-4:-2] == ["--at", "temp=27"]
+
+
+# Exit of signoff sim
+
+def test_unmeasured_row_of_another_corner_explains_the_exit(record):
+    text = (Path(__file__).parent / "cases" / "numerical_error_function_ff_hot.log").read_text()
+    rows = record.load_rows("signoff/capmon.toml")
+    assert record.unexplained_exit(text, "function", "ff_hot", rows) == []
+
+    # at tt the timestep row is judged, so the same log would not do
+    assert record.unexplained_exit(text, "function", "tt", rows) == ["row timestep not measured"]
+
+
+def test_unmeasured_row_of_this_case_or_an_unfinished_run_fails(record):
+    text = (Path(__file__).parent / "cases" / "numerical_error_function_ff_hot.log").read_text()
+    rows = record.load_rows("signoff/capmon.toml")
+    broken = text.replace("row function, met on the schematic: 1.01061 (at least 0.9) at ff_hot temp=85.0",
+                          "row function, not measured: 1 of 1 runs gave no value")
+    assert broken != text
+    assert record.unexplained_exit(broken, "function", "ff_hot", rows) == ["row function not measured"]
+
+    cut = text.replace(record.SIM_END, "")
+    assert record.unexplained_exit(cut, "function", "ff_hot", rows)[0].startswith("signoff sim did not finish")
