@@ -10,6 +10,7 @@ import signal
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 CONFIG = "crossings/capmon_crossings.toml"
@@ -49,8 +50,18 @@ class Job:
                 "-j", str(runs), "--out", str(self.out)]
 
 
+def crossing_temperatures():
+    """Temperature of each crossing, from the crossings configuration."""
+    corners = tomllib.loads(Path(CONFIG).read_text()).get("corner", [])
+    return {corner["name"]: corner["temp"] for corner in corners}
+
+
 def plan():
-    jobs = [Job(f"function_{corner}", ["function"], corner, cores=2) for corner in CROSSINGS]
+    # Name each crossing's temperature, or signoff would also run the function testbench at
+    # the -40 C of row function_fast_cold there, a point that no table reads.
+    temperatures = crossing_temperatures()
+    jobs = [Job(f"function_{corner}", ["function"], corner, cores=2, extra=["--at", f"temp={temperatures[corner]:g}"])
+            for corner in CROSSINGS]
 
     # nominal start-up cases, then mismatch at each corner's slowest case
     for corner in STARTUP_CORNERS:
