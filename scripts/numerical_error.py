@@ -147,12 +147,14 @@ def unexplained_exit(text, bench, case, rows):
 
     With --at, signoff sim judges every row of the testbench at the named point, so a row
     bound to another corner (timestep at tt) reads "not measured" there and the exit is 1.
-    Only a row that the sign-off judges at this case must have been measured.
+    A copy at another setting prints no timestep figure either. Only a row that the sign-off
+    judges at this case, on a figure that this record reads, must have been measured.
     """
     if SIM_END not in text:
         return [f"signoff sim did not finish (no '{SIM_END}' line)"]
     corner, temp, _ = CASES[case]
-    names = {row["name"] for row in rows if judges(row, bench, corner, temp)}
+    figures = {f"{bench}.{name}" for name in wanted(bench, case)}
+    names = {row["name"] for row in rows if judges(row, bench, corner, temp) and row["figure"] in figures}
     problems = [f"row {name} {status.split(':')[0]}" for name, status in ROW_LINE.findall(text)
                 if name in names and status.startswith("not measured")]
     if not ROW_LINE.search(text):
