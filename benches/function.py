@@ -11,7 +11,7 @@ WINDOW_PERIODS = 20
 RAMP_US = 1.0
 
 
-def run(env, name, cells, sel_offset, options=harness.OPTIONS):
+def run(env, name, cells, sel_offset, options=harness.SETTLE_OPTIONS):
     timing = harness.timing(env)
     sel_time = timing.first_sel(sel_offset)
     tstop = sel_time + timing.wait + timing.windows(WINDOW_PERIODS)

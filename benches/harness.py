@@ -26,11 +26,13 @@ MACRO_CORE = "xdut.xcore"
 BENCH_CORE = "xcore"
 
 # The default chgtol of 10 fC exceeds the 6 fC that C moves each cycle, and the ring then
-# read 12% fast. reltol 3e-4 holds 20-period windows of the settled ring within a few ppm of
-# each other, which the 20 ppm settle rows need; tighter settings moved the settled
-# frequency by up to 1500 ppm without converging, as the time-step study in the design
-# notes shows.
+# read 12% fast. At reltol 3e-4 a smaller maximum step than 0.2 ns adds error instead of
+# removing it (design notes, time-step study).
 OPTIONS = "reltol=3e-4 chgtol=3e-16 klu"
+# The function testbench's settle figure is the difference of two 20-period windows, and at
+# reltol 3e-4 it read 10.5 ppm at ff_hot where reltol 1e-5 reads 2.4 to 3.3 ppm. reltol 1e-4
+# reads 3.4 ppm there, for about 1.4 times the CPU.
+SETTLE_OPTIONS = "reltol=1e-4 chgtol=3e-16 klu"
 # Figures with limits far above the 40 to 130 ppm of window noise that reltol 1e-3 leaves
 # (alpha, the offset testbench) run at it, for 0.6 times the CPU; at tt it moved f by
 # 10 ppm and alpha by 0.4%.
@@ -50,7 +52,7 @@ if SETTING:
         raise SystemExit(f"CAPMON_SETTING {SETTING!r} is not OPTIONS@MAXSTEP") from None
     if not OPTIONS or not MAXSTEP.endswith("n"):
         raise SystemExit(f"CAPMON_SETTING {SETTING!r} is not OPTIONS@MAXSTEP with MAXSTEP in ns")
-    FAST_OPTIONS = OPTIONS
+    FAST_OPTIONS = SETTLE_OPTIONS = OPTIONS
 # Without the ring there is no slow edge to time, and a 1 ns step moved the core's current
 # by under 5 ppm at reltol 3e-4, at 0.84 times the CPU of 0.2 ns.
 CORE_MAXSTEP = "1n"
