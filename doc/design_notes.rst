@@ -1542,3 +1542,14 @@ Testbench problems met while changing the circuit
 - Editing a netlist in the work tree while a ``signoff sim`` was starting let the run read
   the edited file, so two ring runs meant to compare leg sizes read the same netlist.
   Every later comparison ran in its own copy of the work tree.
+- ``signoff sim`` with ``--at`` judges every row of the testbench at the named point, so a
+  row bound to another corner (``timestep`` at tt) reads "not measured" there and the run
+  exits 1 with every figure printed. The numerical-error record took that exit as a failed
+  run at ff_hot and at ff, 1.98 V, -40 C, and wrote no record from six finished runs
+  (``make numerical-error`` on commit 98797d6). It now accepts the exit where only rows
+  that the sign-off does not judge at that case, or on figures that the record does not
+  read, went unmeasured (two pytest cases on the ff_hot log).
+- A crossing that names no temperature made ``signoff sim`` run the function testbench a
+  second time at the -40 C of row ``function_fast_cold``, two more transients at each of
+  the nine crossings that no table reads (``make crossings``, first run of this round).
+  The crossings script now names each crossing's temperature.

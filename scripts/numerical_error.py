@@ -56,6 +56,7 @@ FREQUENCIES = {"function.f1_mhz", "alpha.f_mhz"}
 FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 ROW_LINE = re.compile(r"^row (\w+), (.*)$", re.MULTILINE)
 SIM_END = "Not a sign-off."
+UNIT_CHECK = "seems not to be printed in"
 CPU_LINE = re.compile(r"^(\S+): ngspice took ([0-9.]+) s CPU", re.MULTILINE)
 
 COLUMNS = ["bench", "figure", "value", "case", "corner", "temp", "row", "stretch", "limit", "unit",
@@ -155,8 +156,10 @@ def unexplained_exit(text, bench, case, rows):
     corner, temp, _ = CASES[case]
     figures = {f"{bench}.{name}" for name in wanted(bench, case)}
     names = {row["name"] for row in rows if judges(row, bench, corner, temp) and row["figure"] in figures}
+    # signoff also refuses a printed figure far under its limit as a likely unit slip, and
+    # quotes it, so the record can still read it
     problems = [f"row {name} {status.split(':')[0]}" for name, status in ROW_LINE.findall(text)
-                if name in names and status.startswith("not measured")]
+                if name in names and status.startswith("not measured") and UNIT_CHECK not in status]
     if not ROW_LINE.search(text):
         problems.append("no row was judged")
     return problems

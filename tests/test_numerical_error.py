@@ -141,3 +141,10 @@ def test_unmeasured_row_of_this_case_or_an_unfinished_run_fails(record):
 
     cut = text.replace(record.SIM_END, "")
     assert record.unexplained_exit(cut, "function", "ff_hot", rows)[0].startswith("signoff sim did not finish")
+
+
+def test_figure_refused_as_a_unit_slip_is_still_read(record):
+    text = (Path(__file__).parent / "cases" / "numerical_error_function_ss_cold.log").read_text()
+    rows = record.load_rows("signoff/capmon.toml")
+    assert "row sel_phase, not measured" in text
+    assert record.unexplained_exit(text, "function", "ss_cold", rows) == []

@@ -184,10 +184,13 @@ frequency from a second run of the same mismatch sample with a fast ramp, so a b
 sticks low after one start-up sequence fails instead of reading as settled.
 
 The simulator settings are `reltol=3e-4 chgtol=3e-16` with a 0.2 ns maximum step for the
-function and linearity testbenches and the subharmonic sweep, whose rows need 20-period
-windows that repeat to some 20 ppm, chosen by the time-step study in the design notes
-(section "Simulator settings do not converge on the ring frequency"), which also hold the
-CPU ledger. The alpha testbench, the subharmonic sweep's two free runs and the offset
+linearity testbench and the subharmonic sweep, whose rows need 20-period windows that
+repeat to some 20 ppm, chosen by the time-step study in the design notes (section
+"Simulator settings do not converge on the ring frequency"), which also hold the CPU
+ledger. The function testbench runs at `reltol=1e-4` with the same step, because its settle
+figure at reltol 3e-4 read 8 ppm of numerical error at ff_hot against reltol 1e-5, more
+than a third of its margin (design notes, section "Numerical error of the testbenches").
+The alpha testbench, the subharmonic sweep's two free runs and the offset
 testbench run at `reltol=1e-3`, because their limits lie far above the 10 to 130 ppm of
 window noise that it leaves, and the core-level testbenches at a 1 ns step. The start-up deck runs at
 `reltol=1e-3` and 0.5 ns, which a 10% band allows.
