@@ -15,7 +15,9 @@ What the target runs
 then runs ``scripts/crossings_run.py`` and ``scripts/crossings_table.py``:
 
 - at each crossing, the shortest testbench of each block (``clkgen``, ``ring``, ``core``)
-  and the whole-macro ``function`` testbench, each by ``signoff sim`` with ``--corner``;
+  and the whole-macro ``function`` testbench, each by ``signoff sim`` with ``--corner``,
+  and the function testbench with ``--at`` naming the crossing's temperature, so that no
+  second point is run at the -40 C of row ``function_fast_cold``;
 - at tt and at ss_cold, the start-up testbench at its four ramp and clock-start cases
   without mismatch, then 10 fixed-seed samples of transistor mismatch at the case that
   was slowest. Each sample takes its final frequency from a second run of the same sample
@@ -29,15 +31,23 @@ exit status. A cell reads "missed" where the figure misses the row's limit in
 gave none. The whole-macro rows are judged on the extracted core, as in CI; the block
 testbenches simulate the blocks' schematics.
 
-The record below is from ``make crossings`` started at 20:25 UTC on 2026-12-24 on commit
-c4883e2's circuit (the ring's output chain on the filtered rail). It ran until 22:47 UTC,
-2 h 20 min, because testbench runs and the CI run of that commit shared the machine. Start-up t90 counts from the later of the
-supply ramp's end and the clock's start, so it reads 0 where the ring was within 10% of
-its final frequency before that moment.
+The record below is from commit 98797d6's circuit, with the function testbench at reltol
+1e-4 (commit f0781ae), made on 2026-12-26 between 08:57 and 11:25 UTC while the
+numerical-error record shared the machine. It took three invocations, and the last table
+gives each run's command and start time. ``make crossings`` at 08:57 UTC ran the four
+nominal start-up cases at tt. It was stopped to name each crossing's temperature, and
+``scripts/crossings_run.py --cores 3 function_ startup_mismatch startup_ss_cold blocks_``
+then ran the start-up mismatch samples at tt and the nominal cases at ss_cold. It was
+stopped at 10:04 UTC, when the function testbench moved from reltol 3e-4 to 1e-4, and
+``scripts/crossings_run.py --cores 5 function_ startup_mismatch_ss_cold blocks_`` ran the
+rest. The four function runs that the second invocation had made at reltol 3e-4 were
+replaced. The start-up and block testbenches do not use the function testbench's setting.
+Start-up t90 counts from the later of the supply ramp's end and the clock's start, so it
+reads 0 where the ring was within 10% of its final frequency before that moment.
 
-The tables under "Findings" predate both the drawn clock generator and the changes of
-the bias pair, the ring's VBN leg and its loads (commit 817b794), and were not rerun on the
-changed circuit. The core's gain under mismatch below is from the changed circuit.
+Every function run exits 1, because ``signoff sim`` with ``--at`` judges every row of the
+testbench at the crossing, including ``timestep``, which is bound to tt and reads "not
+measured" there. A block run exits 1 where a row misses.
 
 Core gain under mismatch at ff, 1.98 V, -40 C
 ---------------------------------------------
@@ -46,7 +56,8 @@ Core gain under mismatch at ff, 1.98 V, -40 C
 with 30 fixed-seed samples of transistor mismatch at ff_cold_high_vdd (``signoff sim
 crossings/capmon_crossings.toml offset --corner ff_cold_high_vdd --samples 30``) on
 2026-12-26 at 04:20 UTC, on commit f464888's circuit, and ``scripts/crossings_table.py``
-typed out the table from its logs. The offset testbench's ``offset_gain`` is the extracted
+typed out the table from its logs. Since then only comments of the netlists changed, so it
+is the circuit of the record below, and it was not rerun. The offset testbench's ``offset_gain`` is the extracted
 core's dlnI/dlnC at C2 + 1% with C2 selected.
 
 =======================  =======  =======  ========  =======  ======
@@ -65,26 +76,28 @@ offset_mismatch there is -0.053% to 0.055%, against 0.5%.
 Findings
 --------
 
-- Whole macro: alpha_select holds at every crossing, lowest at ff, 1.98 V and -40 C
-  (0.906, against 0.9), where the ring runs at 9.35 MHz. That is the thinnest margin in
-  the record. It is not a project row yet.
-- settle_function misses at two crossings: fs at 85 C (56 ppm, against 20 ppm), where the
-  ring runs at 19.97 MHz, two fifths of the clock, and ff at 1.98 V and 85 C with the
-  passives high (45 ppm), where it runs at 16.39 MHz, 1.7% under 50/3 MHz. Both are pulls
-  of the clock at ratios that the locked corners do not reach; the subharmonic testbench
-  retunes onto 50/N MHz only. They stand on ``signoff/pending`` under ``crossings`` and
-  were not mended in this issue.
-- Ring block (its stand-in bias, no clock): ring_gain misses at ff, 1.98 V, -40 C (0.879),
-  at sf, 85 C (0.855) and at ff, 85 C with the passives high (0.886), against the 0.9
-  budget; ring_ripple misses at sf, -40 C (4.5e-3), sf, 85 C (1.8e-4) and ss, -40 C with
-  the passives low (1.5e-4). Both rows already stand on ``signoff/pending`` for the locked
-  corners. The whole macro's alpha_select stays at 0.906 or more at every crossing,
-  including the three where the ring block misses its gain budget.
+- Whole macro: every row is met at every crossing. alpha_select is lowest at fs and 85 C
+  (0.939, the ring at 17.6 MHz), then at ff, 1.98 V, -40 C (1.027, row
+  ``function_fast_cold``). The aim of 1.0 at every crossing is missed at fs and 85 C, where
+  the ring block reads a gain of 0.785 from its stand-in bias and the core's schematic
+  1.13. With the 2.7% sigma of the core's gain under mismatch measured at ff, 1.98 V,
+  -40 C (above), a die at -3 sigma there would read about 0.86 (an estimate that scales
+  alpha_select by the core's spread alone), under the specification's 0.9. The mismatch spread at fs and 85 C was not run. This stands on ``signoff/pending``.
+- settle_function reads 13.6 ppm at most (sf, -40 C), against 20 ppm. At reltol 3e-4 the
+  second invocation read 22.8 ppm at ff, 1.62 V, 85 C, where reltol 1e-4 reads 3.5 ppm, and
+  the earlier record's misses at fs, 85 C (56 ppm) and at ff, 1.98 V, 85 C with the
+  passives high (45 ppm) now read 4.7 and 3.3 ppm. Those misses were the windows'
+  numerical noise at reltol 3e-4 (design notes, "Numerical error of the testbenches").
+- Ring block (its stand-in bias, no clock): ring_gain misses at fs, -40 C (0.884), fs,
+  85 C (0.785) and ff, 1.98 V, 85 C with the passives high (0.892), against the 0.9
+  budget, and ring_ripple misses at ss, 1.62 V, 85 C (3.8e-4) and ss, -40 C with the
+  passives low (2.0e-3), against 1e-4. The whole macro meets its rows at all five, so the
+  misses stand on ``signoff/pending`` as budgets of the block, not of the specification.
 - Clock generator and core: every row is met at every crossing. The narrowest
-  non-overlap is 0.672 ns at ff, 1.98 V, -40 C, against 0.5 ns.
+  non-overlap is 0.708 ns at ff, 1.98 V, -40 C, against 0.5 ns.
 - Start-up under mismatch: every one of the 10 samples at tt and at ss_cold starts within
-  the 4 us limit at its corner's slowest case, 3.15 us at worst (tt, 1 us ramp, clock from
-  5 us).
+  the 4 us limit at its corner's slowest case (1 us ramp, clock from 5 us at both), 2.72 us
+  at worst at tt and 3.13 us at ss_cold.
 
 Tables
 ------
@@ -113,15 +126,15 @@ Clock generator
 Crossing              nonoverlap_min  nonoverlap_max
 ====================  ==============  ==============
 limit                 >= 0.5 ns       <= 2 ns
-ff_hot_low_vdd        1.109           1.124
-ss_hot_low_vdd        1.591           1.603
-ff_cold_high_vdd      0.6719          0.6739
-sf_cold               1.029           1.04
-sf_hot                1.067           1.077
-fs_cold               0.9282          0.9321
-fs_hot                1.026           1.047
-ss_cold_passives_low  1.561           1.579
-ff_hot_passives_high  0.7516          0.761
+ff_hot_low_vdd        1.086           1.133
+ss_hot_low_vdd        1.643           1.668
+ff_cold_high_vdd      0.7077          0.7319
+sf_cold               1.107           1.136
+sf_hot                1.07            1.112
+fs_cold               1.029           1.037
+fs_hot                1.071           1.099
+ss_cold_passives_low  1.768           1.774
+ff_hot_passives_high  0.7531          0.7874
 ====================  ==============  ==============
 
 Ring
@@ -131,15 +144,15 @@ Ring
 Crossing              ring_gain      ring_ripple       ring_f_mhz
 ====================  =============  ================  ==========
 limit                 >= 0.9         <= 0.0001
-ff_hot_low_vdd        1.029          2.547e-05         11.85
-ss_hot_low_vdd        0.9831         2.603e-05         7.711
-ff_cold_high_vdd      0.8787 missed  4.945e-05         8.834
-sf_cold               0.9051         0.00448 missed    7.131
-sf_hot                0.8552 missed  0.0001784 missed  8.551
-fs_cold               1.004          2.219e-05         7.936
-fs_hot                0.9765         2.998e-05         10.76
-ss_cold_passives_low  1.009          0.000152 missed   8.693
-ff_hot_passives_high  0.8861 missed  3.683e-05         7.911
+ff_hot_low_vdd        0.9053         6.589e-05         12.81
+ss_hot_low_vdd        0.9038         0.0003808 missed  8.56
+ff_cold_high_vdd      0.9615         3.15e-05          9.422
+sf_cold               0.9778         4.517e-05         7.748
+sf_hot                0.9373         2.995e-05         8.983
+fs_cold               0.884 missed   4.651e-05         9.393
+fs_hot                0.7848 missed  1.992e-05         11.87
+ss_cold_passives_low  0.9599         0.001991 missed   9.963
+ff_hot_passives_high  0.8919 missed  5.635e-05         8.597
 ====================  =============  ================  ==========
 
 Core
@@ -149,15 +162,15 @@ Core
 Crossing              startup_leg  bias_ua
 ====================  ===========  =======
 limit                 <= 1000 ppm
-ff_hot_low_vdd        7.966        0.4425
-ss_hot_low_vdd        2.459        0.5835
-ff_cold_high_vdd      0.004742     0.3192
-sf_cold               0.005407     0.3074
-sf_hot                16.47        0.4642
-fs_cold               0.0001684    0.4114
-fs_hot                1.574        0.5933
-ss_cold_passives_low  0.0006259    0.2659
-ff_hot_passives_high  10           0.6686
+ff_hot_low_vdd        5.781        0.5741
+ss_hot_low_vdd        1.728        0.7911
+ff_cold_high_vdd      0.002985     0.4013
+sf_cold               0.004166     0.3793
+sf_hot                11.31        0.6069
+fs_cold               0.0001207    0.537
+fs_hot                1.058        0.7874
+ss_cold_passives_low  0.0004823    0.3353
+ff_hot_passives_high  6.174        0.8684
 ====================  ===========  =======
 
 Whole macro
@@ -167,15 +180,15 @@ Whole macro
 Crossing              function  stability  sel_phase   settle_function  f1_mhz  f2_mhz
 ====================  ========  =========  ==========  ===============  ======  ======
 limit                 >= 0.9    <= 20 %    <= 100 ppm  <= 20 ppm
-ff_hot_low_vdd        1.106     0.4677     2.888       5.251            17.4    17.79
-ss_hot_low_vdd        1.137     0.2316     3.13        1.987            14.74   15.08
-ff_cold_high_vdd      0.9064    0.3971     21.81       17.36            9.35    9.519
-sf_cold               0.9594    0.1757     1.138       1.21             7.226   7.365
-sf_hot                1.07      0.3016     0.3804      7.704            12.62   12.89
-fs_cold               1.153     0.349      1.016       1.868            10.76   11.01
-fs_hot                1.044     0.4546     1.041       56.08 missed     19.97   20.39
-ss_cold_passives_low  1.019     0.1472     7.986       7.573            7.619   7.774
-ff_hot_passives_high  1.154     0.4741     1.327       45.43 missed     16.39   16.77
+ff_hot_low_vdd        1.022     0.1933     1.027       3.5              15.11   15.42
+ss_hot_low_vdd        1.035     0.2243     1.798       6.222            13.48   13.76
+ff_cold_high_vdd      1.027     0.1651     0.6446      3.084            7.928   8.091
+sf_cold               1.103     0.185      6.904       13.58            6.151   6.287
+sf_hot                1.147     0.108      1.922       1.841            11.26   11.51
+fs_cold               1.037     0.308      0.6905      0.1319           10.39   10.61
+fs_hot                0.939     0.4979     0.3957      4.698            17.62   17.95
+ss_cold_passives_low  1.045     0.09302    5.875       7.089            7.061   7.209
+ff_hot_passives_high  1.114     0.2423     3.238       3.291            14.71   15.04
 ====================  ========  =========  ==========  ===============  ======  ======
 
 Start-up, nominal
@@ -184,34 +197,34 @@ Start-up, nominal
 =======  =======  ============  ======  ===========
 Corner   ramp_us  clk_start_us  t90_us  f_final_mhz
 =======  =======  ============  ======  ===========
-tt       1        0             1.724   11.68
-tt       1        5             2.9     11.68
-tt       10       0             0       11.68
-tt       10       5             0       11.68
-ss_cold  1        0             2.419   7.891
-ss_cold  1        5             2.229   7.891
-ss_cold  10       0             1.678   7.891
-ss_cold  10       5             1.678   7.891
+tt       1        0             1.47    10.77
+tt       1        5             2.499   10.77
+tt       10       0             0       10.77
+tt       10       5             0       10.77
+ss_cold  1        0             2.169   7.526
+ss_cold  1        5             2.946   7.526
+ss_cold  10       0             1.231   7.526
+ss_cold  10       5             1.231   7.526
 =======  =======  ============  ======  ===========
 
 Start-up under mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-Cases: tt at ramp_us = 1, clk_start_us = 5 (nominal t90_us 2.9); ss_cold at ramp_us = 1, clk_start_us = 0 (nominal t90_us 2.419).
+Cases: tt at ramp_us = 1, clk_start_us = 5 (nominal t90_us 2.499); ss_cold at ramp_us = 1, clk_start_us = 5 (nominal t90_us 2.946).
 
 ======  =====  =======
 Sample  tt     ss_cold
 ======  =====  =======
-1       3.149  2.578
-2       2.82   2.367
-3       2.833  2.366
-4       3.078  2.47
-5       2.951  2.384
-6       2.932  2.434
-7       2.791  2.243
-8       3.019  2.632
-9       2.784  2.473
-10      2.819  2.528
+1       2.381  2.868
+2       2.405  2.877
+3       2.508  3.129
+4       2.332  3.068
+5       2.719  3.092
+6       2.576  2.91
+7       2.419  2.374
+8       2.512  3.108
+9       2.664  2.87
+10      2.426  3.048
 ======  =====  =======
 
 Runs
@@ -220,32 +233,32 @@ Runs
 =============================  =====================================================================================================================================================================================  ====================  ====
 Run                            Command                                                                                                                                                                                Started               Exit
 =============================  =====================================================================================================================================================================================  ====================  ====
-function_ff_hot_low_vdd        signoff sim crossings/capmon_crossings.toml function --corner ff_hot_low_vdd -j 1 --out build/signoff/crossings_function_ff_hot_low_vdd                                                2026-12-24 20:25 UTC  0
-function_ss_hot_low_vdd        signoff sim crossings/capmon_crossings.toml function --corner ss_hot_low_vdd -j 1 --out build/signoff/crossings_function_ss_hot_low_vdd                                                2026-12-24 20:38 UTC  0
-function_ff_cold_high_vdd      signoff sim crossings/capmon_crossings.toml function --corner ff_cold_high_vdd -j 1 --out build/signoff/crossings_function_ff_cold_high_vdd                                            2026-12-24 20:50 UTC  0
-function_sf_cold               signoff sim crossings/capmon_crossings.toml function --corner sf_cold -j 1 --out build/signoff/crossings_function_sf_cold                                                              2026-12-24 21:05 UTC  0
-function_sf_hot                signoff sim crossings/capmon_crossings.toml function --corner sf_hot -j 1 --out build/signoff/crossings_function_sf_hot                                                                2026-12-24 21:21 UTC  0
-function_fs_cold               signoff sim crossings/capmon_crossings.toml function --corner fs_cold -j 1 --out build/signoff/crossings_function_fs_cold                                                              2026-12-24 21:35 UTC  0
-function_fs_hot                signoff sim crossings/capmon_crossings.toml function --corner fs_hot -j 1 --out build/signoff/crossings_function_fs_hot                                                                2026-12-24 21:49 UTC  1
-function_ss_cold_passives_low  signoff sim crossings/capmon_crossings.toml function --corner ss_cold_passives_low -j 1 --out build/signoff/crossings_function_ss_cold_passives_low                                    2026-12-24 22:04 UTC  0
-function_ff_hot_passives_high  signoff sim crossings/capmon_crossings.toml function --corner ff_hot_passives_high -j 1 --out build/signoff/crossings_function_ff_hot_passives_high                                    2026-12-24 22:18 UTC  1
-startup_tt_ramp_1_clk_0        signoff sim crossings/capmon_crossings.toml startup --corner tt --samples 0 --at ramp_us=1 --at clk_start_us=0 -j 1 --out build/signoff/crossings_startup_tt_ramp_1_clk_0              2026-12-24 20:25 UTC  0
-startup_tt_ramp_1_clk_5        signoff sim crossings/capmon_crossings.toml startup --corner tt --samples 0 --at ramp_us=1 --at clk_start_us=5 -j 1 --out build/signoff/crossings_startup_tt_ramp_1_clk_5              2026-12-24 20:29 UTC  0
-startup_tt_ramp_10_clk_0       signoff sim crossings/capmon_crossings.toml startup --corner tt --samples 0 --at ramp_us=10 --at clk_start_us=0 -j 1 --out build/signoff/crossings_startup_tt_ramp_10_clk_0            2026-12-24 20:33 UTC  0
-startup_tt_ramp_10_clk_5       signoff sim crossings/capmon_crossings.toml startup --corner tt --samples 0 --at ramp_us=10 --at clk_start_us=5 -j 1 --out build/signoff/crossings_startup_tt_ramp_10_clk_5            2026-12-24 20:38 UTC  0
-startup_mismatch_tt            signoff sim crossings/capmon_crossings.toml startup_mismatch --corner tt --at ramp_us=1 --at clk_start_us=5 -j 1 --out build/signoff/crossings_startup_mismatch_tt                     2026-12-24 20:43 UTC  0
-startup_ss_cold_ramp_1_clk_0   signoff sim crossings/capmon_crossings.toml startup --corner ss_cold --samples 0 --at ramp_us=1 --at clk_start_us=0 -j 1 --out build/signoff/crossings_startup_ss_cold_ramp_1_clk_0    2026-12-24 21:25 UTC  0
-startup_ss_cold_ramp_1_clk_5   signoff sim crossings/capmon_crossings.toml startup --corner ss_cold --samples 0 --at ramp_us=1 --at clk_start_us=5 -j 1 --out build/signoff/crossings_startup_ss_cold_ramp_1_clk_5    2026-12-24 21:29 UTC  0
-startup_ss_cold_ramp_10_clk_0  signoff sim crossings/capmon_crossings.toml startup --corner ss_cold --samples 0 --at ramp_us=10 --at clk_start_us=0 -j 1 --out build/signoff/crossings_startup_ss_cold_ramp_10_clk_0  2026-12-24 21:33 UTC  0
-startup_ss_cold_ramp_10_clk_5  signoff sim crossings/capmon_crossings.toml startup --corner ss_cold --samples 0 --at ramp_us=10 --at clk_start_us=5 -j 1 --out build/signoff/crossings_startup_ss_cold_ramp_10_clk_5  2026-12-24 21:38 UTC  0
-startup_mismatch_ss_cold       signoff sim crossings/capmon_crossings.toml startup_mismatch --corner ss_cold --at ramp_us=1 --at clk_start_us=0 -j 1 --out build/signoff/crossings_startup_mismatch_ss_cold           2026-12-24 21:43 UTC  0
-blocks_ff_hot_low_vdd          signoff sim crossings/capmon_crossings.toml clkgen ring core --corner ff_hot_low_vdd -j 1 --out build/signoff/crossings_blocks_ff_hot_low_vdd                                          2026-12-24 22:24 UTC  0
-blocks_ss_hot_low_vdd          signoff sim crossings/capmon_crossings.toml clkgen ring core --corner ss_hot_low_vdd -j 1 --out build/signoff/crossings_blocks_ss_hot_low_vdd                                          2026-12-24 22:28 UTC  0
-blocks_ff_cold_high_vdd        signoff sim crossings/capmon_crossings.toml clkgen ring core --corner ff_cold_high_vdd -j 1 --out build/signoff/crossings_blocks_ff_cold_high_vdd                                      2026-12-24 22:32 UTC  1
-blocks_sf_cold                 signoff sim crossings/capmon_crossings.toml clkgen ring core --corner sf_cold -j 1 --out build/signoff/crossings_blocks_sf_cold                                                        2026-12-24 22:33 UTC  1
-blocks_sf_hot                  signoff sim crossings/capmon_crossings.toml clkgen ring core --corner sf_hot -j 1 --out build/signoff/crossings_blocks_sf_hot                                                          2026-12-24 22:33 UTC  1
-blocks_fs_cold                 signoff sim crossings/capmon_crossings.toml clkgen ring core --corner fs_cold -j 1 --out build/signoff/crossings_blocks_fs_cold                                                        2026-12-24 22:37 UTC  0
-blocks_fs_hot                  signoff sim crossings/capmon_crossings.toml clkgen ring core --corner fs_hot -j 1 --out build/signoff/crossings_blocks_fs_hot                                                          2026-12-24 22:37 UTC  0
-blocks_ss_cold_passives_low    signoff sim crossings/capmon_crossings.toml clkgen ring core --corner ss_cold_passives_low -j 1 --out build/signoff/crossings_blocks_ss_cold_passives_low                              2026-12-24 22:38 UTC  1
-blocks_ff_hot_passives_high    signoff sim crossings/capmon_crossings.toml clkgen ring core --corner ff_hot_passives_high -j 1 --out build/signoff/crossings_blocks_ff_hot_passives_high                              2026-12-24 22:41 UTC  1
+function_ff_hot_low_vdd        signoff sim crossings/capmon_crossings.toml function --corner ff_hot_low_vdd --at temp=85 -j 1 --out build/signoff/crossings_function_ff_hot_low_vdd                                   2026-12-26 10:04 UTC  1
+function_ss_hot_low_vdd        signoff sim crossings/capmon_crossings.toml function --corner ss_hot_low_vdd --at temp=85 -j 1 --out build/signoff/crossings_function_ss_hot_low_vdd                                   2026-12-26 10:04 UTC  1
+startup_tt_ramp_1_clk_0        signoff sim crossings/capmon_crossings.toml startup --corner tt --samples 0 --at ramp_us=1 --at clk_start_us=0 -j 1 --out build/signoff/crossings_startup_tt_ramp_1_clk_0              2026-12-26 08:57 UTC  0
+startup_tt_ramp_1_clk_5        signoff sim crossings/capmon_crossings.toml startup --corner tt --samples 0 --at ramp_us=1 --at clk_start_us=5 -j 1 --out build/signoff/crossings_startup_tt_ramp_1_clk_5              2026-12-26 08:59 UTC  0
+startup_tt_ramp_10_clk_0       signoff sim crossings/capmon_crossings.toml startup --corner tt --samples 0 --at ramp_us=10 --at clk_start_us=0 -j 1 --out build/signoff/crossings_startup_tt_ramp_10_clk_0            2026-12-26 09:01 UTC  0
+startup_tt_ramp_10_clk_5       signoff sim crossings/capmon_crossings.toml startup --corner tt --samples 0 --at ramp_us=10 --at clk_start_us=5 -j 1 --out build/signoff/crossings_startup_tt_ramp_10_clk_5            2026-12-26 09:04 UTC  0
+startup_mismatch_tt            signoff sim crossings/capmon_crossings.toml startup_mismatch --corner tt --at ramp_us=1 --at clk_start_us=5 -j 1 --out build/signoff/crossings_startup_mismatch_tt                     2026-12-26 09:23 UTC  0
+function_ff_cold_high_vdd      signoff sim crossings/capmon_crossings.toml function --corner ff_cold_high_vdd --at temp=-40 -j 1 --out build/signoff/crossings_function_ff_cold_high_vdd                              2026-12-26 10:28 UTC  1
+function_sf_cold               signoff sim crossings/capmon_crossings.toml function --corner sf_cold --at temp=-40 -j 1 --out build/signoff/crossings_function_sf_cold                                                2026-12-26 10:28 UTC  1
+function_sf_hot                signoff sim crossings/capmon_crossings.toml function --corner sf_hot --at temp=85 -j 1 --out build/signoff/crossings_function_sf_hot                                                   2026-12-26 10:42 UTC  1
+startup_ss_cold_ramp_1_clk_0   signoff sim crossings/capmon_crossings.toml startup --corner ss_cold --samples 0 --at ramp_us=1 --at clk_start_us=0 -j 1 --out build/signoff/crossings_startup_ss_cold_ramp_1_clk_0    2026-12-26 09:45 UTC  0
+startup_ss_cold_ramp_1_clk_5   signoff sim crossings/capmon_crossings.toml startup --corner ss_cold --samples 0 --at ramp_us=1 --at clk_start_us=5 -j 1 --out build/signoff/crossings_startup_ss_cold_ramp_1_clk_5    2026-12-26 09:47 UTC  0
+startup_ss_cold_ramp_10_clk_0  signoff sim crossings/capmon_crossings.toml startup --corner ss_cold --samples 0 --at ramp_us=10 --at clk_start_us=0 -j 1 --out build/signoff/crossings_startup_ss_cold_ramp_10_clk_0  2026-12-26 09:49 UTC  0
+startup_ss_cold_ramp_10_clk_5  signoff sim crossings/capmon_crossings.toml startup --corner ss_cold --samples 0 --at ramp_us=10 --at clk_start_us=5 -j 1 --out build/signoff/crossings_startup_ss_cold_ramp_10_clk_5  2026-12-26 09:52 UTC  0
+startup_mismatch_ss_cold       signoff sim crossings/capmon_crossings.toml startup_mismatch --corner ss_cold --at ramp_us=1 --at clk_start_us=5 -j 1 --out build/signoff/crossings_startup_mismatch_ss_cold           2026-12-26 10:04 UTC  0
+function_fs_cold               signoff sim crossings/capmon_crossings.toml function --corner fs_cold --at temp=-40 -j 1 --out build/signoff/crossings_function_fs_cold                                                2026-12-26 10:42 UTC  1
+function_fs_hot                signoff sim crossings/capmon_crossings.toml function --corner fs_hot --at temp=85 -j 1 --out build/signoff/crossings_function_fs_hot                                                   2026-12-26 10:55 UTC  1
+function_ss_cold_passives_low  signoff sim crossings/capmon_crossings.toml function --corner ss_cold_passives_low --at temp=-40 -j 1 --out build/signoff/crossings_function_ss_cold_passives_low                      2026-12-26 10:55 UTC  1
+function_ff_hot_passives_high  signoff sim crossings/capmon_crossings.toml function --corner ff_hot_passives_high --at temp=85 -j 1 --out build/signoff/crossings_function_ff_hot_passives_high                       2026-12-26 11:07 UTC  1
+blocks_ff_hot_low_vdd          signoff sim crossings/capmon_crossings.toml clkgen ring core --corner ff_hot_low_vdd -j 1 --out build/signoff/crossings_blocks_ff_hot_low_vdd                                          2026-12-26 10:26 UTC  0
+blocks_ss_hot_low_vdd          signoff sim crossings/capmon_crossings.toml clkgen ring core --corner ss_hot_low_vdd -j 1 --out build/signoff/crossings_blocks_ss_hot_low_vdd                                          2026-12-26 10:28 UTC  1
+blocks_ff_cold_high_vdd        signoff sim crossings/capmon_crossings.toml clkgen ring core --corner ff_cold_high_vdd -j 1 --out build/signoff/crossings_blocks_ff_cold_high_vdd                                      2026-12-26 10:42 UTC  0
+blocks_sf_cold                 signoff sim crossings/capmon_crossings.toml clkgen ring core --corner sf_cold -j 1 --out build/signoff/crossings_blocks_sf_cold                                                        2026-12-26 10:47 UTC  0
+blocks_sf_hot                  signoff sim crossings/capmon_crossings.toml clkgen ring core --corner sf_hot -j 1 --out build/signoff/crossings_blocks_sf_hot                                                          2026-12-26 10:50 UTC  0
+blocks_fs_cold                 signoff sim crossings/capmon_crossings.toml clkgen ring core --corner fs_cold -j 1 --out build/signoff/crossings_blocks_fs_cold                                                        2026-12-26 10:52 UTC  1
+blocks_fs_hot                  signoff sim crossings/capmon_crossings.toml clkgen ring core --corner fs_hot -j 1 --out build/signoff/crossings_blocks_fs_hot                                                          2026-12-26 10:55 UTC  1
+blocks_ss_cold_passives_low    signoff sim crossings/capmon_crossings.toml clkgen ring core --corner ss_cold_passives_low -j 1 --out build/signoff/crossings_blocks_ss_cold_passives_low                              2026-12-26 10:57 UTC  1
+blocks_ff_hot_passives_high    signoff sim crossings/capmon_crossings.toml clkgen ring core --corner ff_hot_passives_high -j 1 --out build/signoff/crossings_blocks_ff_hot_passives_high                              2026-12-26 11:00 UTC  1
 =============================  =====================================================================================================================================================================================  ====================  ====

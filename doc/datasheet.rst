@@ -216,13 +216,15 @@ missed:
   judged against reltol 1e-5"). The absolute frequencies in the tables carry an error of
   that size. No row needs the absolute frequency to better than 1%.
 
-``signoff/pending`` also lists two records that were not made on this circuit. The
-crossings of the process, supply and temperature ends were last run before the clock
-generator was drawn and before the bias pair and the ring changed, so the tables hold the
-locked corners and the one crossing with its own row (``function_fast_cold``, ff at 1.98 V
-and -40 C). The record of every ratio figure's numerical error against reltol 1e-5 holds
-only the alpha testbench at tt, where alpha at reltol 1e-3 reads within 1% of the
-converged figure.
+``signoff/pending`` also lists two records. The crossings of the process, supply and
+temperature ends meet every whole-macro row, but alpha_select reads 0.939 at fs and 85 C,
+where a die at the low end of the core's mismatch spread could read under 0.9, and the
+ring block misses its own gain and ripple budgets at five crossings (crossings record,
+``make crossings`` on 2026-12-26). The record of every ratio figure's numerical error against
+reltol 1e-5 holds the function and alpha testbenches at every corner and at ff, 1.98 V,
+-40 C, each within a third of its row's margin once the function testbench moved to
+reltol 1e-4, and the linearity testbench is not in it yet (design notes, section
+"Numerical error of the testbenches").
 
 Plots
 -----

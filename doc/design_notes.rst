@@ -1405,44 +1405,183 @@ the CPU and the linearity testbench would pass its time-out. ``--benches``, ``--
 and ``--settings`` choose a part, and a part that has finished on the same sources is not
 run again.
 
-Only the alpha testbench at tt has been run so far (``make numerical-error
-NUMERICAL_ERROR="--benches alpha --cases tt"``, commit ef19d75's circuit, before the pair
-and the ring changed):
+The record below covers the function and alpha testbenches at all four cases, on commit
+98797d6's circuit and testbenches (function still at reltol 3e-4), made on 2026-12-26
+between 08:57 and 11:42 UTC in a clone of that commit, beside the crossings record. Four
+invocations of the script made it: the function testbench at ff_hot and at ff, 1.98 V,
+-40 C first, since ``function_fast_cold`` has the least margin, then alpha and function
+at the other cases side by side, and last ``scripts/numerical_error.py --benches
+function,alpha --cases tt,ss_cold,ff_hot,ff_hot_temp_-40``, which ran only the alpha
+testbench at ff, 1.98 V, -40 C, typed out the table and wrote ``doc/numerical_error.csv``.
+The first invocations took signoff's exit of 1 as failed runs (testbench problems, below),
+and the mended script read the same runs without running them again. A line
+reads "no row" where no row judges the figure at that point, and "row not met" for the
+stretch row, which the testbench misses.
+
+======================  =================  =========  ===========  ===========  =================  ========  ==============================  ========  ======  ================================
+Figure                  Case               Testbench  Ref. 0.2 ns  Ref. 0.5 ns  Ref. 0.2 - 0.5 ns  Error     Row                             Margin    Third   Verdict
+======================  =================  =========  ===========  ===========  =================  ========  ==============================  ========  ======  ================================
+function.alpha_select   tt                 1.10793    1.10801      1.10806      -5e-05             -0.00013  function_typ >= 0.9             0.208     0.069   holds
+function.alpha_select   tt                 1.10793    1.10801      1.10806      -5e-05             -0.00013  function >= 0.9                 0.208     0.069   holds
+function.settle_ppm     tt                 3.12683    1.27437      0.921391     +0.35              +2.2      settle_function <= 20           16.9 ppm  5.6     holds
+function.overshoot_pct  tt                 0.148718   0.087277     0.159791     -0.073             -0.011    stability <= 20                 19.9 %    6.6     holds
+function.sel_phase_ppm  tt                 2.29665    0.284566     0.452062     -0.17              +1.8      sel_phase <= 100                97.7 ppm  33      holds
+function.f1_mhz         tt                 10.7836    10.7823      10.7826      -28 ppm            +93 ppm   none                            none      none    no row
+function.alpha_select   ss_cold            1.12329    1.12373      1.12371      +2e-05             -0.00042  function >= 0.9                 0.223     0.074   holds
+function.settle_ppm     ss_cold            6.54896    2.64514      5.23876      -2.6               +1.3      settle_function <= 20           13.5 ppm  4.5     holds
+function.overshoot_pct  ss_cold            0.240938   0.0288412    0.0842192    -0.055             +0.16     stability <= 20                 19.8 %    6.6     holds
+function.sel_phase_ppm  ss_cold            13.8268    0.0750113    0.486566     -0.41              +13       sel_phase <= 100                86.2 ppm  29      holds
+function.f1_mhz         ss_cold            7.50965    7.50914      7.51062      -197 ppm           -129 ppm  none                            none      none    no row
+function.alpha_select   ff_hot             1.01061    1.01001      1.0101       -9e-05             +0.00051  function >= 0.9                 0.111     0.037   holds
+function.settle_ppm     ff_hot             10.474     3.34384      2.35615      +0.99              +8.1      settle_function <= 20           9.53 ppm  3.2     error over a third of the margin
+function.overshoot_pct  ff_hot             0.191698   0.142515     0.197971     -0.055             -0.0063   stability <= 20                 19.8 %    6.6     holds
+function.sel_phase_ppm  ff_hot             4.11831    1.86078      0.550947     +1.3               +3.6      sel_phase <= 100                95.9 ppm  32      holds
+function.f1_mhz         ff_hot             13.8508    13.8496      13.8501      -36 ppm            +51 ppm   none                            none      none    no row
+function.alpha_select   ff, 1.98 V, -40 C  1.0293     1.02799      1.02789      +0.0001            +0.0014   function_fast_cold >= 1         0.0293    0.0098  holds
+function.settle_ppm     ff, 1.98 V, -40 C  9.91425    0.693473     0.628645     +0.065             +9.3      none                            none      none    no row
+function.overshoot_pct  ff, 1.98 V, -40 C  0.256665   0.189653     0.229417     -0.04              +0.027    none                            none      none    no row
+function.f1_mhz         ff, 1.98 V, -40 C  7.92887    7.92736      7.92812      -96 ppm            +95 ppm   none                            none      none    no row
+alpha.alpha (dC/C +1%)  tt                 1.10782    1.1042       1.10411      +9e-05             +0.0037   alpha >= 0.9                    0.208     0.069   holds
+alpha.alpha (dC/C +1%)  tt                 1.10782    1.1042       1.10411      +9e-05             +0.0037   alpha_stretch >= 1.2 (stretch)  -0.0922   -0.031  row not met
+alpha.alpha (dC/C -1%)  tt                 1.09458    1.09956      1.09949      +7e-05             -0.0049   alpha >= 0.9                    0.195     0.065   holds
+alpha.alpha (dC/C -1%)  tt                 1.09458    1.09956      1.09949      +7e-05             -0.0049   alpha_stretch >= 1.2 (stretch)  -0.105    -0.035  row not met
+alpha.f_mhz (dC/C 0)    tt                 10.7817    10.7826      10.7829      -28 ppm            -111 ppm  frequency 3 to 30               7.78 MHz  2.6     holds
+alpha.f_mhz (dC/C +1%)  tt                 10.9011    10.9016      10.9019      -28 ppm            -73 ppm   frequency 3 to 30               7.9 MHz   2.6     holds
+alpha.f_mhz (dC/C -1%)  tt                 10.6637    10.664       10.6643      -28 ppm            -56 ppm   frequency 3 to 30               7.66 MHz  2.6     holds
+alpha.alpha (dC/C +1%)  ss_cold            1.10962    1.12159      1.12142      +0.00017           -0.012    alpha >= 0.9                    0.21      0.07    holds
+alpha.alpha (dC/C -1%)  ss_cold            1.1298     1.11892      1.11911      -0.00019           +0.011    alpha >= 0.9                    0.23      0.077   holds
+alpha.f_mhz (dC/C 0)    ss_cold            7.5119     7.50932      7.51078      -194 ppm           +149 ppm  frequency 3 to 30               4.51 MHz  1.5     holds
+alpha.f_mhz (dC/C +1%)  ss_cold            7.59526    7.59355      7.595        -191 ppm           +34 ppm   frequency 3 to 30               4.6 MHz   1.5     holds
+alpha.f_mhz (dC/C -1%)  ss_cold            7.42704    7.4253       7.42672      -191 ppm           +43 ppm   frequency 3 to 30               4.43 MHz  1.5     holds
+alpha.alpha (dC/C +1%)  ff_hot             1.00182    1.00619      1.00644      -0.00025           -0.0046   alpha >= 0.9                    0.102     0.034   holds
+alpha.alpha (dC/C -1%)  ff_hot             1.01486    1.0033       1.00306      +0.00024           +0.012    alpha >= 0.9                    0.115     0.038   holds
+alpha.f_mhz (dC/C 0)    ff_hot             13.8544    13.8502      13.8507      -36 ppm            +267 ppm  frequency 3 to 30               10.9 MHz  3.6     holds
+alpha.f_mhz (dC/C +1%)  ff_hot             13.9932    13.9895      13.9901      -43 ppm            +222 ppm  frequency 3 to 30               11 MHz    3.7     holds
+alpha.f_mhz (dC/C -1%)  ff_hot             13.7138    13.7112      13.7118      -44 ppm            +146 ppm  frequency 3 to 30               10.7 MHz  3.6     holds
+alpha.alpha (dC/C +1%)  ff, 1.98 V, -40 C  1.02671    1.02571      1.02541      +0.0003            +0.0013   none                            none      none    no row
+alpha.alpha (dC/C -1%)  ff, 1.98 V, -40 C  1.00964    1.02126      1.02125      +1e-05             -0.012    none                            none      none    no row
+alpha.f_mhz (dC/C 0)    ff, 1.98 V, -40 C  7.92761    7.92738      7.92815      -97 ppm            -68 ppm   none                            none      none    no row
+alpha.f_mhz (dC/C +1%)  ff, 1.98 V, -40 C  8.009      8.00869      8.00945      -95 ppm            -56 ppm   none                            none      none    no row
+alpha.f_mhz (dC/C -1%)  ff, 1.98 V, -40 C  7.84757    7.84642      7.84719      -98 ppm            +48 ppm   none                            none      none    no row
+======================  =================  =========  ===========  ===========  =================  ========  ==============================  ========  ======  ================================
+
+Every alpha and alpha_select figure holds its error to a third of its margin. The least
+margin, ``function_fast_cold``, reads 1.0293 against 1.0279 converged, an error of 0.0014
+against 0.0098. The alpha testbench's two alphas at reltol 1e-3 carry up to 1.2% of error
+each, in opposite directions, well inside their thirds of 0.065 to 0.077.
+
+The settle figure of the function testbench did not hold at ff_hot. At reltol 3e-4 it read
+10.5 ppm where the references read 2.4 and 3.3 ppm, an error of 8.1 ppm against a third
+of its margin of 3.2 ppm, and at ff, 1.98 V, -40 C it read 9.9 ppm against 0.6 to 0.7 ppm.
+The figure is the difference of two 20-period windows, so it holds the windows' numerical
+noise as well as the bias loop's tail. The function testbench now runs at reltol 1e-4 with
+the same 0.2 ns step (``SETTLE_OPTIONS`` in the harness). The settings tried, as copies of
+the testbench through ``CAPMON_SETTING`` on the same sources, against the same references:
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Testbench (reltol 1e-3)
-     - reltol 1e-5, 0.2 ns
-     - reltol 1e-5, 0.5 ns
-     - Error
-     - Third of the margin
-   * - alpha at dC/C +1%
-     - 1.12827
-     - 1.13855
-     - 1.13883
-     - -0.011
-     - 0.076
-   * - alpha at dC/C -1%
-     - 1.13572
-     - 1.13233
-     - 1.13133
-     - +0.004
-     - 0.079
-   * - f at dC/C 0
-     - 11.6553 MHz
-     - 11.6531 MHz
-     - 11.6540 MHz
-     - +112 ppm
-     - 2.9 MHz
+   * - Corner and setting
+     - settle_ppm
+     - sel_phase_ppm
+     - overshoot_pct
+     - alpha_select
+     - f1, MHz
+     - CPU s, PH1 and PH2
+   * - ff_hot, reltol 3e-4, 0.2 ns (before)
+     - 10.47
+     - 4.12
+     - 0.192
+     - 1.0106
+     - 13.851
+     - 312, 311
+   * - ff_hot, reltol 1e-4, 0.2 ns (now)
+     - 3.41
+     - 1.19
+     - 0.153
+     - 1.0104
+     - 13.851
+     - 425, 425
+   * - ff_hot, reltol 1e-4, 0.5 ns
+     - 2.61
+     - 5.17
+     - 0.343
+     - 1.0105
+     - 13.853
+     - 471, 443
+   * - ff_hot, reltol 1e-5, 0.2 and 0.5 ns
+     - 3.34, 2.36
+     - 1.86, 0.55
+     - 0.143, 0.198
+     - 1.0100, 1.0101
+     - 13.850, 13.850
+     - 862 to 871
+   * - tt, reltol 3e-4, 0.2 ns (before)
+     - 3.13
+     - 2.30
+     - 0.149
+     - 1.1079
+     - 10.784
+     - 372, 364
+   * - tt, reltol 1e-4, 0.2 ns (now)
+     - 1.12
+     - 1.73
+     - 0.091
+     - 1.1082
+     - 10.783
+     - 526, 526
+   * - tt, reltol 1e-5, 0.2 and 0.5 ns
+     - 1.27, 0.92
+     - 0.28, 0.45
+     - 0.087, 0.160
+     - 1.1080, 1.1081
+     - 10.782, 10.783
+     - 967 to 1,006
+   * - ss_cold, reltol 3e-4, 0.2 ns (before)
+     - 6.55
+     - 13.83
+     - 0.241
+     - 1.1233
+     - 7.5096
+     - 428, 428
+   * - ss_cold, reltol 1e-4, 0.2 ns (now)
+     - 3.06
+     - 3.64
+     - 0.064
+     - 1.1225
+     - 7.5094
+     - 606, 613
+   * - ss_cold, reltol 1e-5, 0.2 and 0.5 ns
+     - 2.65, 5.24
+     - 0.08, 0.49
+     - 0.029, 0.084
+     - 1.1237, 1.1237
+     - 7.5091, 7.5106
+     - 1,130 to 1,152
 
-The alpha testbench runs at reltol 1e-3, so its two alphas carry about 1% of numerical
-error each, in opposite directions, and the references took 1,423 and 1,433 CPU s
-against 324 s. The whole record would take about 30 hours of one core and was not run on
-the changed circuit, so the savings it could show (shorter waits, one window a point) are
-not taken yet. It stands on ``signoff/pending``. The subharmonic row, with 9.4% and 9.6%
-against 10% at ss_cold and ff_hot in the last CI run, needs it most.
+At reltol 1e-4 every figure of the table lies within a third of its row's margin of both
+references. The CPU seconds are ngspice's own for each transient, with six to nine runs
+sharing the 8 cores, so they are a guide only.
+
+At ff, 1.98 V, -40 C the crossings record's function run at reltol 1e-4 reads
+alpha_select 1.0274 against 1.0279 and 1.0280 converged, and settle 3.08 ppm against 0.63
+and 0.69 ppm.
+
+reltol 1e-4 at 0.5 ns settles as well but reads the frequency 216 ppm high and sel_phase
+4.6 ppm from converged, and took no less CPU, so 0.2 ns was kept. The new setting costs
+about 1.4 times the CPU of the function testbench's transients (526 s against 372 s at tt,
+both under full load), some 1,000 CPU s a CI run.
+
+A single window for the later points of the alpha testbench, whose second windows feed no
+row, was tried and dropped. At tt it saved 41 of 302 CPU s, and the two alphas moved by
++0.004 and -0.007 (1.1116 and 1.0880 against 1.1078 and 1.0946), about twice their error
+before (``signoff sim`` at tt in the work tree).
+
+The linearity testbench was not run: its references take about three times the 1,100 to
+1,700 CPU s of each half, some 10 CPU hours for the three locked corners, more than this
+machine had beside the crossings record. Its rows have the widest margins, linearity at
+1.5% and subharmonic at 3.0% against 10% (CI run of commit 2867949), and it stands on
+``signoff/pending``.
 
 Sequencer waits from the refitted model
 ---------------------------------------
@@ -1517,10 +1656,17 @@ project rows last, in their order in the configuration. The first CI run of this
 alone for its last 6 minutes, so the row now comes first among them, which brought its end
 within about 2 minutes of the other runs. That first run also failed its datasheet check,
 because the datasheet script read every row's figure at tt, and a row judged at one
-crossing has none. The 60-minute limit is missed by 4 minutes. The savings that the
-numerical-error record could show (shorter waits where the noise allows, one window a point
-in the alpha testbench, whose second window feeds no row) are not taken, because that record
-was not run on this circuit.
+crossing has none. The 60-minute limit is missed by 4 minutes.
+
+The numerical-error record of the function and alpha testbenches paid for nothing in this
+round. One window a point in the alpha testbench saved 41 CPU s a run and doubled its
+alphas' numerical error, so it was dropped. The record asked for the opposite in the
+function testbench, whose move to reltol 1e-4 adds about 1.4 times the CPU of its seven
+transients at the testbench setting, some 1,000 CPU s a CI run. Shorter waits were not
+tried, since the settle figure at reltol 3e-4 was mostly numerical noise and could not show
+what a shorter wait leaves. The steps that remain are the three listed earlier in this
+ledger: later transients of a testbench from the settled state of its first, offset samples
+from the operating point, and windows sized from the run's own ring frequency.
 
 Testbench problems met while changing the circuit
 -------------------------------------------------

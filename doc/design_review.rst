@@ -246,12 +246,16 @@ later ones from the extracted core where they name it. "CI run" means the sign-o
        the same reltol 3e-4, which is the less accurate of the two (4,556 ppm).
      - serious
      - The row compares every window of f1 and f2 at tt with a third PH1 run at reltol
-       1e-5 and the same step. It reads 299 ppm and stays open with three attempts (design
-       notes, "Time-step row judged against reltol 1e-5"). ``make numerical-error``
-       compares the linearity, subharmonic, alpha and function testbenches with reltol
-       1e-5 at 0.2 and 0.5 ns.
+       1e-5 and the same step. It read 123 ppm at reltol 3e-4 and stays open with three
+       attempts (design notes, "Time-step row judged against reltol 1e-5").
+       ``make numerical-error`` compares the linearity, subharmonic, alpha and function
+       testbenches with reltol 1e-5 at 0.2 and 0.5 ns. Its record put the function
+       testbench's settle figure 8 ppm from converged at ff_hot, over a third of its
+       margin, so that testbench now runs at reltol 1e-4.
      - Row ``timestep`` (``function`` at tt). The record of ``make numerical-error`` holds
-       only the alpha testbench at tt so far, and stands on ``signoff/pending``.
+       the function and alpha testbenches at every case (design notes, "Numerical error of
+       the testbenches"). The linearity testbench was not run, and stands on
+       ``signoff/pending``.
    * - DR-22
      - CI had no headroom against its time-out.
      - serious
@@ -273,8 +277,13 @@ later ones from the extracted core where they name it. "CI run" means the sign-o
    * - DR-24
      - The crossings record predates the drawn clock generator.
      - moderate
-     - Not rerun in this round, and the circuit has changed since.
-     - ``make crossings``, listed on ``signoff/pending``.
+     - Rerun on the drawn blocks and the changed circuit. Every whole-macro row is met at
+       every crossing. The two settle_function misses were the windows' numerical noise at
+       reltol 3e-4 and read 4.7 and 3.3 ppm at reltol 1e-4. alpha_select reads 0.939 at fs
+       and 85 C, and the ring block misses its own gain and ripple budgets at five
+       crossings.
+     - ``make crossings`` (crossings record). The low alpha at fs and 85 C and the block's
+       misses stand on ``signoff/pending``.
    * - DR-25
      - A lower bias at 0.2 uA would move the pair toward weak inversion.
      - serious
@@ -283,7 +292,8 @@ later ones from the extracted core where they name it. "CI run" means the sign-o
        2867949). gm1 stays near f C, and the loop's time constant reads 0.63 us at the
        crossing (function, same run).
      - Rows ``stability``, ``startup`` and ``function_fast_cold``. Start-up under mismatch
-       was not rerun (crossings).
+       at tt and ss_cold, 10 samples each, reads 3.13 us at worst against 4 us (crossings
+       record).
    * - B-1
      - A reset held low from time zero with no clock edge while it is low leaves the
        sequencer's start-up counter unknown in Icarus, because an asynchronous reset acts

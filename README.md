@@ -72,8 +72,7 @@ extractions of the drawn core and clock generator, with capacitance only, and th
 schematics of the ring and the kit's logic cells. offset_mismatch is the mean and 3 sigma
 of 30 seeded samples at each corner. Rows after power up to flow_hold_fast are the
 specification's model and logic rows, and the rows after them are the project's own:
-function_fast_cold, alpha_select at ff, 1.98 V and -40 C (shown under ff_hot), where it is
-lowest, whole_counts for the whole circuit with its sequencer, model_fit_alpha, which the
+function_fast_cold, alpha_select at ff, 1.98 V and -40 C (shown under ff_hot), whole_counts for the whole circuit with its sequencer, model_fit_alpha, which the
 planted select-gate fault moves, and the budgets. The sequencer and flow rows come from one run
 each, shown under tt.
 
@@ -131,10 +130,14 @@ each, shown under tt.
 
 The one row still missed, timestep, stands on `signoff/pending` with its reason and
 attempts: at tt the testbench setting reads f up to 123 ppm from reltol 1e-5 at the same
-step, and alpha_select 0.007% from it. The list also names the crossings record and the
-record of each figure's numerical error, neither of which was made on this circuit. The
-extracted core's dlnI/dlnC over 30 mismatch samples at ff, 1.98 V and -40 C reads 1.035 to
-1.158 (offset testbench, run on commit f464888's circuit, doc/crossings.rst).
+step, and alpha_select 0.007% from it. The list also names two records made outside CI on
+this circuit. The crossings record (`make crossings`, 2026-12-26) meets every whole-macro
+row at every crossing, with alpha_select lowest at fs and 85 C (0.939), and lists the ring
+block's own misses of its gain and ripple budgets there. The numerical-error record holds
+the function and alpha testbenches, each within a third of its row's margin of reltol
+1e-5 once the function testbench moved to reltol 1e-4, and not yet the linearity
+testbench. The extracted core's dlnI/dlnC over 30 mismatch samples at ff, 1.98 V and
+-40 C reads 1.035 to 1.158 (offset testbench, crossings record).
 
 The run took 64 minutes on 8 cores (3,842 s from the Python tests to the datasheet check),
 over the limit of 60 and far from the aim of 30. Its testbenches of `signoff/capmon.toml`
