@@ -209,12 +209,13 @@ The list at the end of the tables names every row that the run misses, and
 ``signoff/pending`` gives the reason and the attempts for each. One row of the tables is
 missed:
 
-- ``timestep``. At the testbenches' simulator setting (reltol 3e-4, 0.2 ns maximum step)
-  the ring frequency at tt reads up to 123 ppm from a converged record at reltol 1e-5,
-  against 20 ppm, and alpha_select 0.007% from it (function testbench on the extracted core
-  and clock generator, CI run of commit 2867949) (design notes, section "Time-step row
-  judged against reltol 1e-5"). The absolute frequencies in the tables carry an error of
-  that size. No row needs the absolute frequency to better than 1%.
+- ``timestep``. At the function testbench's simulator setting (reltol 1e-4, 0.2 ns maximum
+  step) the ring frequency at tt reads up to 56 ppm from a converged record at reltol 1e-5,
+  against 20 ppm, and alpha_select 0.016% from it (function testbench on the extracted core
+  and clock generator, CI run of commit 658f8c6) (design notes, section "Time-step row
+  judged against reltol 1e-5"). The alpha testbench, at reltol 1e-3, reads the absolute
+  frequency up to 267 ppm from converged (design notes, section "Numerical error of the
+  testbenches"). No row needs the absolute frequency to better than 1%.
 
 ``signoff/pending`` also lists two records. The crossings of the process, supply and
 temperature ends meet every whole-macro row, but alpha_select reads 0.939 at fs and 85 C,

@@ -1,4 +1,4 @@
-.. written by scripts/datasheet.py from build/signoff (CI run of commit 2867949)
+.. written by scripts/datasheet.py from build/signoff of a clean clone (CI run of commit 658f8c6)
 
 .. |model_sweep| replace:: commit 74e77b2
 .. |model_params| replace:: at commit 817b794
@@ -11,14 +11,14 @@
 .. |example_resolution| replace:: 0.040%
 .. |core_size| replace:: 88.1 um by 73.8 um
 .. |clkgen_size| replace:: 44.1 um by 12.5 um
-.. |linearity_run| replace:: CI run of commit 2867949
-.. |alpha_run| replace:: CI run of commit 2867949
-.. |alpha_model_run| replace:: CI run of commit 2867949
-.. |startup_run| replace:: CI run of commit 2867949
-.. |step_run| replace:: CI run of commit 2867949
-.. |model_run| replace:: CI run of commit 2867949
+.. |linearity_run| replace:: CI run of commit 658f8c6
+.. |alpha_run| replace:: CI run of commit 658f8c6
+.. |alpha_model_run| replace:: CI run of commit 658f8c6
+.. |startup_run| replace:: CI run of commit 658f8c6
+.. |step_run| replace:: CI run of commit 658f8c6
+.. |model_run| replace:: CI run of commit 658f8c6
 
-Every figure in these tables is from the CI run of commit 2867949. Min and Max are the smallest and largest value over the three corners, and Typ gives every value at tt. The sequencer and flow rows come from one run each. The Source column says what the testbench simulates, and the Status column judges the row against its limit in the specification or the project's own rows.
+Every figure in these tables is from the CI run of commit 658f8c6. Min and Max are the smallest and largest value over the three corners, and Typ gives every value at tt. The sequencer and flow rows come from one run each. The Source column says what the testbench simulates, and the Status column judges the row against its limit in the specification or the project's own rows.
 
 .. list-table:: Electrical characteristics
    :header-rows: 1
@@ -34,18 +34,18 @@ Every figure in these tables is from the CI run of commit 2867949. Min and Max a
      - Source
      - Testbench
    * - Sensitivity through SEL, C2 = C1 + 2% (``function``)
-     - 1.011
+     - 1.01
      - 1.108
-     - 1.123
+     - 1.122
      - none
      - at least 0.9
      - met
      - extracted core and clock generator, schematic ring
      - function
    * - Sensitivity through SEL at ff, 1.98 V and -40 C (``function_fast_cold``)
-     - 1.029
+     - 1.028
      - not at tt
-     - 1.029
+     - 1.028
      - none
      - at least 1
      - met
@@ -115,36 +115,36 @@ Every figure in these tables is from the CI run of commit 2867949. Min and Max a
      - extracted core and clock generator, schematic ring
      - startup
    * - Overshoot after a SEL step (``stability``)
-     - 0.1487
-     - 0.1487
-     - 0.2409
+     - 0.06416
+     - 0.09117
+     - 0.1527
      - %
      - at most 20
      - met
      - extracted core and clock generator, schematic ring
      - function
    * - Time to 63% of the step after SEL (``function.loop_tau_us``)
-     - 0.5328
-     - 0.6398
-     - 0.7214
+     - 0.5329
+     - 0.6401
+     - 0.721
      - us
      - none
      - no limit
      - extracted core and clock generator, schematic ring
      - function
    * - Change of f2 with the SEL edge in PH2 instead of PH1 (``sel_phase``)
-     - 2.297
-     - 2.297
-     - 13.83
+     - 1.186
+     - 1.733
+     - 3.641
      - ppm
      - at most 100
      - met
      - extracted core and clock generator, schematic ring
      - function
    * - Change between the last two 20-period windows (``settle_function``)
-     - 3.127
-     - 3.127
-     - 10.47
+     - 1.117
+     - 1.117
+     - 3.41
      - ppm
      - at most 20
      - met
@@ -238,7 +238,7 @@ Every figure in these tables is from the CI run of commit 2867949. Min and Max a
      - core
    * - Change of f from reltol 1e-5 at the same maximum step (``timestep``)
      - tt only
-     - 123.4
+     - 56.08
      - tt only
      - ppm
      - at most 20

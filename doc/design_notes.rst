@@ -1268,6 +1268,10 @@ the CI run of commit 2867949 reads 123 ppm, f1 10.7836 MHz against 10.7823 MHz a
 alpha_select 1.10793 against 1.10801. The reference run took 1,068 CPU s against 372 s
 for the PH1 run at the testbench setting.
 
+Since commit f0781ae the function testbench runs at reltol 1e-4 (section "Numerical error
+of the testbenches"), and the CI run of commit 658f8c6 reads 56 ppm, with alpha_select
+1.10819 against 1.10801. The row stays open.
+
 Bias pair moved toward strong inversion
 ---------------------------------------
 
@@ -1567,7 +1571,7 @@ At ff, 1.98 V, -40 C the crossings record's function run at reltol 1e-4 reads
 alpha_select 1.0274 against 1.0279 and 1.0280 converged, and settle 3.08 ppm against 0.63
 and 0.69 ppm.
 
-reltol 1e-4 at 0.5 ns settles as well but reads the frequency 216 ppm high and sel_phase
+reltol 1e-4 at 0.5 ns settles as well but reads the frequency about 200 ppm high and sel_phase
 4.6 ppm from converged, and took no less CPU, so 0.2 ns was kept. The new setting costs
 about 1.4 times the CPU of the function testbench's transients (526 s against 372 s at tt,
 both under full load), some 1,000 CPU s a CI run.
@@ -1667,6 +1671,15 @@ tried, since the settle figure at reltol 3e-4 was mostly numerical noise and cou
 what a shorter wait leaves. The steps that remain are the three listed earlier in this
 ledger: later transients of a testbench from the settled state of its first, offset samples
 from the operating point, and windows sized from the run's own ring frequency.
+
+The clean-clone CI run of commit 658f8c6, with the function testbench at reltol 1e-4, took
+3,854 s (64 minutes) against 3,842 s for 2867949, and printed these ngspice CPU seconds
+for ``signoff/capmon.toml``: linearity 9,451, offset 5,810, function 4,751, alpha 988,
+model 905, whole 452, model_fit 302 and core 286, 22,945 in all against 23,177, and 2,621
+wall seconds of plain decks and logic. The function testbench rose by 917 s, and the
+linearity and offset testbenches, with the same decks, read 1,014 s less than in the run of
+2867949, which is the spread between two runs of the same work. The 60-minute limit is
+still missed by 4 minutes.
 
 Testbench problems met while changing the circuit
 -------------------------------------------------

@@ -259,9 +259,11 @@ later ones from the extracted core where they name it. "CI run" means the sign-o
    * - DR-22
      - CI had no headroom against its time-out.
      - serious
-     - Covered by the CPU ledger in the design notes. This round added the reference run
-       and one crossing row and lowered the ring's frequency by 5 to 10%, so the clean-clone
-       CI run of commit 2867949 took 64 minutes, over the 60-minute limit.
+     - Covered by the CPU ledger in the design notes. The round for DR-23 added the
+       reference run and one crossing row and lowered the ring's frequency by 5 to 10%, so
+       the clean-clone CI run of commit 2867949 took 64 minutes, over the 60-minute limit.
+       The function testbench at reltol 1e-4 added about 900 CPU s, and the CI run of
+       commit 658f8c6 took 64 minutes as well.
      - CI prints the time of each testbench.
    * - DR-23
      - alpha_select read 0.911 at ff, 1.98 V and -40 C on the extracted core.

@@ -61,10 +61,11 @@ its sequencer and gives the electrical table and curves over corners.
 
 ## Results
 
-Every figure below is from the CI sign-off run of commit 2867949 (`.ci/run` in a clean
+Every figure below is from the CI sign-off run of commit 658f8c6 (`.ci/run` in a clean
 clone with an empty HOME, which runs `signoff run` on the three configurations), from
-ngspice with the kit's models unless its Source says otherwise. The run of f464888, with
-the same circuit and testbenches, read the same figures. `scripts/results_table.py` typed the tables out from that run's
+ngspice with the kit's models unless its Source says otherwise. The circuit is that of
+commit 2867949, and against its run only the function testbench's figures moved, since
+that testbench now runs at reltol 1e-4. `scripts/results_table.py` typed the tables out from that run's
 `values.csv` of each configuration. Each cell is the worst value at that corner (the range,
 for a row with two bounds), and each row names its testbench in the configuration. The
 Source column says what the testbench simulates: the whole-macro testbenches read the
@@ -81,7 +82,7 @@ each, shown under tt.
 | Row | tt | ss_cold | ff_hot | Limit | Unit | Source |
 |---|---|---|---|---|---|---|
 | function_typ | 1.108 |  |  | at least 0.9 |  | extracted capmon_core, capmon_clkgen, other cells schematic |
-| function | 1.108 | 1.123 | 1.011 | at least 0.9 |  | extracted capmon_core, capmon_clkgen, other cells schematic |
+| function | 1.108 | 1.122 | 1.01 | at least 0.9 |  | extracted capmon_core, capmon_clkgen, other cells schematic |
 | alpha | 1.095 | 1.11 | 1.002 | at least 0.9 |  | extracted capmon_core, capmon_clkgen, other cells schematic |
 | alpha_stretch (stretch) | 1.095 |  |  | at least 1.2 |  | extracted capmon_core, capmon_clkgen, other cells schematic |
 | linearity | 1.487 | 0.7285 | 1.522 | at most 10 | % | extracted capmon_core, capmon_clkgen, other cells schematic |
@@ -90,7 +91,7 @@ each, shown under tt.
 | offset_mismatch | -0.0627 to 0.06333 | -0.1375 to 0.1493 | -0.02755 to 0.03328 | -0.5 to 0.5 | % | extracted capmon_core, capmon_clkgen, other cells schematic |
 | frequency | 10.66 to 10.9 | 7.427 to 7.595 | 13.71 to 13.99 | 3 to 30 | MHz | extracted capmon_core, capmon_clkgen, other cells schematic |
 | startup | 2.499 | 2.946 | 1.279 | at most 4 | us | extracted capmon_clkgen, capmon_core, other cells schematic |
-| stability | 0.1487 | 0.2409 | 0.1917 | at most 20 | % | extracted capmon_core, capmon_clkgen, other cells schematic |
+| stability | 0.09117 | 0.06416 | 0.1527 | at most 20 | % | extracted capmon_core, capmon_clkgen, other cells schematic |
 | power | 63.34 | 65.89 | 61.95 | at most 150 | uW | extracted capmon_clkgen, capmon_core, other cells schematic |
 | model_agreement | 1.389 | 1.122 | 1.501 | at most 10 | % | extracted capmon_core, capmon_clkgen, other cells schematic, and the real-number model in Icarus |
 | sequencer_bench | 0 |  |  | at most 0 |  | RTL and the model in Icarus |
@@ -100,14 +101,14 @@ each, shown under tt.
 | flow_hold_slow | 0.1566 |  |  | at least 0 | ns | RTL through the stock flow |
 | flow_setup_fast | 9.484 |  |  | at least 0 | ns | RTL through the stock flow |
 | flow_hold_fast | 0.1038 |  |  | at least 0 | ns | RTL through the stock flow |
-| function_fast_cold |  |  | 1.029 | at least 1.0 |  | extracted capmon_core, capmon_clkgen, other cells schematic |
+| function_fast_cold |  |  | 1.028 | at least 1.0 |  | extracted capmon_core, capmon_clkgen, other cells schematic |
 | whole_counts | 0 | 0 | 0 | at most 0 |  | extracted capmon_core, capmon_clkgen, other cells schematic |
 | model_fit_alpha | 1.088 | 1.115 | 0.9857 | at least 0.9 |  | extracted capmon_core, capmon_clkgen, other cells schematic, and the real-number model in Icarus |
 | startup_leg | 0.1639 | 0.0003232 | 12.53 | at most 1000 | ppm | extracted capmon_core, capmon_clkgen, other cells schematic |
 | subharmonic | 0.7846 | 1.787 | 2.995 | at most 10 | % | extracted capmon_core, capmon_clkgen, other cells schematic |
-| sel_phase | 2.297 | 13.83 | 4.118 | at most 100 | ppm | extracted capmon_core, capmon_clkgen, other cells schematic |
-| timestep | 123.4 |  |  | at most 20 | ppm | extracted capmon_core, capmon_clkgen, other cells schematic |
-| settle_function | 3.127 | 6.549 | 10.47 | at most 20 | ppm | extracted capmon_core, capmon_clkgen, other cells schematic |
+| sel_phase | 1.733 | 3.641 | 1.186 | at most 100 | ppm | extracted capmon_core, capmon_clkgen, other cells schematic |
+| timestep | 56.08 |  |  | at most 20 | ppm | extracted capmon_core, capmon_clkgen, other cells schematic |
+| settle_function | 1.117 | 3.057 | 3.41 | at most 20 | ppm | extracted capmon_core, capmon_clkgen, other cells schematic |
 | settle_offset | 5.458 |  |  | at most 20 | ppm | extracted capmon_core, capmon_clkgen, other cells schematic |
 | nonoverlap_min | 1.057 | 1.768 | 0.7531 | at least 0.5 | ns | extracted capmon_clkgen, other cells schematic |
 | nonoverlap_max | 1.083 | 1.774 | 0.7874 | at most 2 | ns | extracted capmon_clkgen, other cells schematic |
@@ -129,8 +130,8 @@ each, shown under tt.
 | nonoverlap_max | 1.083 | 1.774 | 0.7876 | at most 2 | ns | extracted capmon_clkgen, other cells schematic |
 
 The one row still missed, timestep, stands on `signoff/pending` with its reason and
-attempts: at tt the testbench setting reads f up to 123 ppm from reltol 1e-5 at the same
-step, and alpha_select 0.007% from it. The list also names two records made outside CI on
+attempts: at tt the function testbench's setting reads f up to 56 ppm from reltol 1e-5 at
+the same step (123 ppm at reltol 3e-4 before), and alpha_select 0.016% from it. The list also names two records made outside CI on
 this circuit. The crossings record (`make crossings`, 2026-12-26) meets every whole-macro
 row at every crossing, with alpha_select lowest at fs and 85 C (0.939), and lists the ring
 block's own misses of its gain and ripple budgets there. The numerical-error record holds
@@ -139,14 +140,14 @@ the function and alpha testbenches, each within a third of its row's margin of r
 testbench. The extracted core's dlnI/dlnC over 30 mismatch samples at ff, 1.98 V and
 -40 C reads 1.035 to 1.158 (offset testbench, crossings record).
 
-The run took 64 minutes on 8 cores (3,842 s from the Python tests to the datasheet check),
+The run took 64 minutes on 8 cores (3,854 s from the Python tests to the datasheet check),
 over the limit of 60 and far from the aim of 30. Its testbenches of `signoff/capmon.toml`
-took 23,177 ngspice CPU s and 2,813 s of plain decks and logic runs, and the three planted
-faults of that configuration 183 s. Against the run of a533b30 (58 minutes), the function
-testbench's reference run at reltol 1e-5 and the new row's run at -40 C added 1,100 CPU s,
-and the ring's lower frequency made every whole-macro record longer. The CPU ledger in the
-design notes gives the measured cost of each
-testbench and the steps that would bring it down further.
+took 22,945 ngspice CPU s and about 2,600 s of plain decks and logic runs, and the three
+planted faults of that configuration 167 s. The function testbench's move to reltol 1e-4
+raised its CPU from 3,834 to 4,751 s, while the linearity and offset testbenches read
+1,000 s less than in the run of 2867949 with the same decks. The CPU ledger in the design
+notes gives the measured cost of each testbench and the steps that would bring it down
+further.
 
 ## Testbenches
 
