@@ -1,4 +1,4 @@
-.. written by scripts/datasheet.py from build/signoff of a clean clone (CI run of commit 658f8c6)
+.. written by scripts/datasheet.py from build/signoff (CI run of commit 658f8c6)
 
 .. |model_sweep| replace:: commit 74e77b2
 .. |model_params| replace:: at commit 817b794
