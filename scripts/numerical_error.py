@@ -137,12 +137,6 @@ def rows_for(rows, figure, corner, temp=None):
             and row.get("at", {}).get("temp") == temp]
 
 
-def judges(row, bench, corner, temp=None):
-    """Whether a sign-off run judges row at corner, at its own temperature or at temp."""
-    return (row["figure"].split(".")[0] == bench and corner in row.get("corners", [corner])
-            and row.get("at", {}).get("temp") == temp)
-
-
 def unexplained_exit(text, bench, case, rows):
     """Problems in a signoff sim log that a failed exit does not owe to rows of other points.
 
@@ -154,8 +148,7 @@ def unexplained_exit(text, bench, case, rows):
     if SIM_END not in text:
         return [f"signoff sim did not finish (no '{SIM_END}' line)"]
     corner, temp, _ = CASES[case]
-    figures = {f"{bench}.{name}" for name in wanted(bench, case)}
-    names = {row["name"] for row in rows if judges(row, bench, corner, temp) and row["figure"] in figures}
+    names = {row["name"] for name in wanted(bench, case) for row in rows_for(rows, f"{bench}.{name}", corner, temp)}
     # signoff also refuses a printed figure far under its limit as a likely unit slip, and
     # quotes it, so the record can still read it
     problems = [f"row {name} {status.split(':')[0]}" for name, status in ROW_LINE.findall(text)

@@ -127,8 +127,8 @@ def test_unmeasured_row_of_another_corner_explains_the_exit(record):
 
     # at tt the timestep row is judged, but a copy at another setting prints no timestep
     # figure and the record reads none
+    assert [row["name"] for row in record.rows_for(rows, "function.timestep_ppm", "tt")] == ["timestep"]
     assert record.unexplained_exit(text, "function", "tt", rows) == []
-    assert "function.timestep_ppm" in {row["figure"] for row in record.rows_for(rows, "function.timestep_ppm", "tt")}
 
 
 def test_unmeasured_row_of_this_case_or_an_unfinished_run_fails(record):
