@@ -218,9 +218,10 @@ missed:
   testbenches"). No row needs the absolute frequency to better than 1%.
 
 ``signoff/pending`` also lists two records. The crossings of the process, supply and
-temperature ends meet every whole-macro row, but alpha_select reads 0.939 at fs and 85 C,
+temperature ends meet every whole-macro row on the extracted core and clock generator,
+but alpha_select reads 0.939 at fs and 85 C,
 where a die at the low end of the core's mismatch spread could read under 0.9, and the
-ring block misses its own gain and ripple budgets at five crossings (crossings record,
+ring block's schematic misses its own gain and ripple budgets at five crossings (crossings record,
 ``make crossings`` on 2026-12-26). The record of every ratio figure's numerical error against
 reltol 1e-5 holds the function and alpha testbenches at every corner and at ff, 1.98 V,
 -40 C, each within a third of its row's margin once the function testbench moved to

@@ -1410,7 +1410,8 @@ and ``--settings`` choose a part, and a part that has finished on the same sourc
 run again.
 
 The record below covers the function and alpha testbenches at all four cases, on commit
-98797d6's circuit and testbenches (function still at reltol 3e-4), made on 2026-12-26
+98797d6's circuit and testbenches (function still at reltol 3e-4; the extracted core and
+clock generator with the ring's schematic, as in CI), made on 2026-12-26
 between 08:57 and 11:42 UTC in a clone of that commit, beside the crossings record. Four
 invocations of the script made it: the function testbench at ff_hot and at ff, 1.98 V,
 -40 C first, since ``function_fast_cold`` has the least margin, then alpha and function
@@ -1708,6 +1709,12 @@ Testbench problems met while changing the circuit
   (``make numerical-error`` on commit 98797d6). It now accepts the exit where only rows
   that the sign-off does not judge at that case, or on figures that the record does not
   read, went unmeasured (two pytest cases on the ff_hot log).
+- signoff takes a figure far under its limit for one printed in the wrong unit and leaves
+  its row "not measured". The reference run at reltol 1e-5 read sel_phase 0.075 ppm at
+  ss_cold, against 100 ppm, and the row went unmeasured (``make numerical-error`` on commit
+  98797d6). A converged sel_phase can read that low in CI as well, so the function
+  testbench now declares ``sel_phase_ppm`` as printed, and the record reads a figure that
+  signoff refused this way (pytest case on the ss_cold log).
 - A crossing that names no temperature made ``signoff sim`` run the function testbench a
   second time at the -40 C of row ``function_fast_cold``, two more transients at each of
   the nine crossings that no table reads (``make crossings``, first run of this round).

@@ -133,8 +133,9 @@ The one row still missed, timestep, stands on `signoff/pending` with its reason 
 attempts: at tt the function testbench's setting reads f up to 56 ppm from reltol 1e-5 at
 the same step (123 ppm at reltol 3e-4 before), and alpha_select 0.016% from it. The list also names two records made outside CI on
 this circuit. The crossings record (`make crossings`, 2026-12-26) meets every whole-macro
-row at every crossing, with alpha_select lowest at fs and 85 C (0.939), and lists the ring
-block's own misses of its gain and ripple budgets there. The numerical-error record holds
+row at every crossing on the extracted core and clock generator, with alpha_select lowest
+at fs and 85 C (0.939), and lists the ring
+block's own misses of its gain and ripple budgets there (its schematic). The numerical-error record holds
 the function and alpha testbenches, each within a third of its row's margin of reltol
 1e-5 once the function testbench moved to reltol 1e-4, and not yet the linearity
 testbench. The extracted core's dlnI/dlnC over 30 mismatch samples at ff, 1.98 V and
