@@ -398,3 +398,74 @@ def referred_coupling(differences, swings, delta_v, capacitance):
         raise NetlistError(f"no swing given for {', '.join(missing)}")
     total = sum(value * swings[line] / delta_v for line, value in differences.items())
     return 100.0 * total / capacitance
+
+
+def node_path(text, top, name, core=CORE):
+    """ngspice path of net name inside the core at instance path top (xcore.s, xcore.xbias.s)."""
+    found = devices(text, core)
+    net = find_net(_nets(found, text, core), name, core)
+    ports = {port.lower() for port in _subcircuits(text)[core.lower()]["ports"]}
+    if net in ports:
+        raise NetlistError(f"net {name} is a port of {core}, reach it from outside")
+    if net == name.lower():
+        return f"{top}.{net}"
+    for device in found:
+        prefix = device.path.split(".")[:-1]
+        if net in device.nodes and net == "_".join(prefix + [name.lower()]):
+            return ".".join([top] + prefix + [name.lower()])
+    raise NetlistError(f"net {net} of {core} has no device that shows its hierarchy")
+
+
+# Nets of the ring's bias chain, from its mirror legs to the starve gates
+RING_BIAS_NETS = ("vdd", "vss", "vddr", "vbp", "vbn", "vp_filter", "vn_filter", "vp_ring", "vn_ring")
+RING_STARVE_GATES = ("vp_ring", "vn_ring")
+RING_STAGE_SOURCES = re.compile(r"(top|bottom)(\d+)$")
+
+
+def ring_bias_chain(text, ring="capmon_ring", name="capmon_ring_bias"):
+    """The ring's bias chain as a subcircuit of its own, for a .noise testbench.
+
+    Every element whose nets all belong to the chain is kept. A starve device (gate on
+    vp_ring or vn_ring) keeps its gate and source, and its drain becomes a port: the six
+    stage devices get ports top1 to top3 and bottom1 to bottom3, the rest share hold_p and
+    hold_n. Returns the subcircuit text and its port list after VDD VSS VBP VBN.
+    """
+    subckts = _subcircuits(text)
+    if ring.lower() not in subckts:
+        raise NetlistError(f"no subcircuit {ring} in the netlist")
+    cell = subckts[ring.lower()]
+    ports = [port.lower() for port in cell["ports"]]
+    for needed in ("vdd", "vss", "vbp", "vbn"):
+        if needed not in ports:
+            raise NetlistError(f"{ring} has no port {needed.upper()}")
+    lines = [f".subckt {name} VDD VSS VBP VBN"]
+    stages = set()
+    holds = set()
+    for line, head, parameters in cell["body"]:
+        element = head[0].lower()
+        nodes = [node.lower() for node in (head[1:-1] if element.startswith("x") else head[1:3])]
+        rest = head[1 + len(nodes):]
+        if all(node in RING_BIAS_NETS for node in nodes):
+            kept = nodes
+        elif element.startswith("x") and len(nodes) == 4 and nodes[1] in RING_STARVE_GATES \
+                and all(node in RING_BIAS_NETS for node in nodes[1:]):
+            drain = nodes[0]
+            match = RING_STAGE_SOURCES.fullmatch(drain)
+            if match:
+                stages.add(drain)
+            else:
+                drain = "hold_p" if nodes[1] == "vp_ring" else "hold_n"
+                holds.add(drain)
+            kept = [drain] + nodes[1:]
+        else:
+            continue
+        values = " ".join(f"{key}={value}" for key, value in parameters)
+        lines.append(" ".join([head[0]] + kept + rest + ([values] if values else [])))
+    expected = {f"{side}{stage}" for side in ("top", "bottom") for stage in (1, 2, 3)}
+    if stages != expected:
+        raise NetlistError(f"{ring}: starve devices drive {', '.join(sorted(stages)) or 'nothing'}, "
+                           f"expected {', '.join(sorted(expected))}")
+    extra = sorted(expected) + sorted(holds)
+    lines[0] += " " + " ".join(extra)
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n", extra
