@@ -441,14 +441,29 @@ def ring_bias_chain(text, ring="capmon_ring", name="capmon_ring_bias"):
     lines = [f".subckt {name} VDD VSS VBP VBN"]
     stages = set()
     holds = set()
+    elements = []
     for line, head, parameters in cell["body"]:
         element = head[0].lower()
         nodes = [node.lower() for node in (head[1:-1] if element.startswith("x") else head[1:3])]
+        elements.append((head, parameters, element, nodes))
+
+    # Take in inner nets of the chain, such as the middle of a stacked device
+    chain = set(RING_BIAS_NETS)
+    grown = True
+    while grown:
+        grown = False
+        for net in {node for *_, nodes in elements for node in nodes} - chain:
+            touching = [nodes for *_, nodes in elements if net in nodes]
+            if all(node in chain or node == net for nodes in touching for node in nodes):
+                chain.add(net)
+                grown = True
+
+    for head, parameters, element, nodes in elements:
         rest = head[1 + len(nodes):]
-        if all(node in RING_BIAS_NETS for node in nodes):
+        if all(node in chain for node in nodes):
             kept = nodes
         elif element.startswith("x") and len(nodes) == 4 and nodes[1] in RING_STARVE_GATES \
-                and all(node in RING_BIAS_NETS for node in nodes[1:]):
+                and all(node in chain for node in nodes[1:]):
             drain = nodes[0]
             match = RING_STAGE_SOURCES.fullmatch(drain)
             if match:

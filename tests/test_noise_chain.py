@@ -31,11 +31,12 @@ def test_port_is_not_an_inner_node(cases):
 def test_project_ring_chain_keeps_legs_filters_and_starve_devices():
     text, ports = ring_bias_chain((ROOT / "netlist" / "capmon_ring.spice").read_text())
     names = {line.split()[0].lower() for line in text.splitlines()[1:-1]}
-    assert {"xmn_leg", "xmp_leg", "xmn_ring", "xmp_ring", "xc_vn_filter", "xr_rail"} <= names
+    assert {"xmn_lega", "xmn_legb", "xmp_leg", "xmn_ring", "xmp_ring", "xc_vn_filter", "xr_rail"} <= names
     assert {f"xmn_starve{stage}" for stage in (1, 2, 3)} <= names
     assert not names & {"xmn_a1", "xmp_b2", "xc_a3", "xmp_latch_a1", "xmp_inv1"}
     assert ports[:6] == ["bottom1", "bottom2", "bottom3", "top1", "top2", "top3"]
     assert "xmn_starve2 bottom2 vn_ring vss vss" in text
+    assert "xmn_legb leg_mid vbn vss vss" in text
     assert "xmn_latch_starve2 hold_n vn_ring vss vss" in text
 
 
