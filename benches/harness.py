@@ -294,13 +294,11 @@ cw_ph2 ph2 0 8f
 cw_ph2b ph2b 0 8f
 
 * the ring's input legs as load, and a copy of MN2 that reads the bias current
-xleg_na vp_leg vbn leg_mid 0 sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleg_nb leg_mid vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xleg_n vp_leg vbn 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
 vleg_n vdd vp_leg 0.9
 xleg_p vn_leg vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.66 l=4 ad=0.1914 as=0.1914 pd=1.9 ps=1.9
 vleg_p vn_leg 0 0.7
-xcopya vcopy vbn copy_mid 0 sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcopyb copy_mid vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcopy vcopy vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vcopy vdd vcopy 0.7
 
 .control

@@ -18,8 +18,7 @@ vpad vdd_pad 0 {vdd}
 * The ripple sources start at zero and are switched on by alter for the last run.
 ibn vdd vbn {ibias}
 irippn vdd vbn pulse(0 0 0 1n 1n 9n 20n)
-xmn2a vbn vbn mid2 0 sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn2b mid2 vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn2 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 ibp vbp 0 {ibias}
 irippp vbp 0 pulse(0 0 0 1n 1n 9n 20n)
 xmp1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.66 l=4 ad=0.1914 as=0.1914 pd=1.9 ps=1.9

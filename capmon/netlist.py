@@ -448,11 +448,13 @@ def ring_bias_chain(text, ring="capmon_ring", name="capmon_ring_bias"):
         elements.append((head, parameters, element, nodes))
 
     # Take in inner nets of the chain, such as the middle of a stacked device
+    starve_drains = {nodes[0] for _, _, element, nodes in elements
+                     if element.startswith("x") and len(nodes) == 4 and nodes[1] in RING_STARVE_GATES}
     chain = set(RING_BIAS_NETS)
     grown = True
     while grown:
         grown = False
-        for net in {node for *_, nodes in elements for node in nodes} - chain:
+        for net in {node for *_, nodes in elements for node in nodes} - chain - starve_drains:
             touching = [nodes for *_, nodes in elements if net in nodes]
             if all(node in chain or node == net for nodes in touching for node in nodes):
                 chain.add(net)

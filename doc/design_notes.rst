@@ -1719,3 +1719,56 @@ Testbench problems met while changing the circuit
   second time at the -40 C of row ``function_fast_cold``, two more transients at each of
   the nine crossings that no table reads (``make crossings``, first run of this round).
   The crossings script now names each crossing's temperature.
+
+Reading noise from the NMOS mirror
+----------------------------------
+
+The noise testbench (``signoff sim signoff/capmon.toml noise`` at each corner on the circuit of
+commit f173d9c) estimates one reading's scatter, two consecutive gates of 300 us, at 0.054% of
+C at tt, 0.060% at ss_cold and 0.053% at ff_hot, against the project's 0.025%. It is an estimate
+from .noise, because ngspice's devices are silent in transient. The drawn core runs with both
+phases off and a noiseless resistor from VDD to S that carries the bias current of a transient
+of the same core (297 kOhm and 0.576 uA at tt), and the ring's bias chain drives its six starve
+devices with their drains held at mid-supply. Flicker is 95% of the variance. MN2 gives 49%,
+MN1 32%, the ring's NMOS filter, copy and diode 13% and MP1 3%. The estimate's dlnI/dlnC, 1.143
+at tt, is within 1% of the core testbench's 1.155.
+
+At a given current the kit's flicker model makes the drain current's relative noise fall with
+L squared and barely with W (w=2 l=20 read the same as w=1 l=20). Three cuts were tried on the
+schematic core with the noise testbench's decks (``--schematic``, the same resistor at each
+corner), and the core's settling in the core testbench's deck at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Reading noise, tt / ss_cold / ff_hot
+     - Core current within 0.1%
+     - Small-signal time constant
+   * - Schematic as built (MN1, MN2 w=1 l=8)
+     - 0.050% / 0.056% / 0.048%
+     - 3.5 us
+     - 0.27 us
+   * - 1: MN1, MN2 w=1 l=20, ring's NMOS filter and copy l=20
+     - 0.026% / 0.029% / 0.026%
+     - 5.5 us
+     - 0.8 us
+   * - 2: MN1, MN2 each two w=1 l=20 in series, the VBN leg likewise, filter and copy l=20
+     - 0.019% / 0.021% / 0.018%
+     - 9 us
+     - 2 us
+   * - 3: as 2 with w=0.42, a third of the gate area on VBN
+     - 0.019% at tt, no operating point at ss_cold
+     - 8 us
+     - 1.5 us
+
+Only the series mirror meets the row, and it makes the bias loop seven times slower. The
+whole-macro testbenches wait out the loop after every step of C (a tail of 0.26 us today), so
+their transients and CI's time would grow several times, and the loop's stability and start-up
+would need a new review. The lower gm and larger gate capacitance on VBN are inherent to a
+longer mirror at the same current, so gate area alone cannot reach 0.025% without slowing the
+loop. The circuit is unchanged and the row stays on pending. The next step is a change of the
+core with its own review, such as swapping MN1 and MN2 with the clock so that their flicker is
+moved up to the clock's frequency, or a higher current in the mirror. The ring's NMOS filter and
+copy at l=20 remove 9% of the variance without touching the core's loop, and are best set when
+the ring is drawn.

@@ -8,14 +8,9 @@ xmp2b VBN VBP S VDD sky130_fd_pr__pfet_01v8_lvt w=0.66 l=4 ad=0.1914 as=0.1914 p
 xmp2c VBN VBP S VDD sky130_fd_pr__pfet_01v8_lvt w=0.66 l=4 ad=0.1914 as=0.1914 pd=1.9 ps=1.9
 xmp2d VBN VBP S VDD sky130_fd_pr__pfet_01v8_lvt w=0.66 l=4 ad=0.1914 as=0.1914 pd=1.9 ps=1.9
 
-* NMOS mirror, each side two devices in series
-* At l=8 MN1 and MN2 gave 81% of the reading's flicker noise. At a given current the flicker
-* of the drain current falls with L squared, and the kit's bins stop at l=20, so each side is
-* two l=20 devices in series, an effective W/L of 1/40.
-xmn1a VBP VBN MID1 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 8
-xmn1b MID1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn2a VBN VBN MID2 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 8, diode
-xmn2b MID2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* NMOS mirror
+xmn1 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 12, long for matching to the ring legs
+xmn2 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 12, diode
 
 * S reservoir, split for stability
 * A reservoir from S to VDD alone lets the loop gain rise to gm2/gm1 > 1 above its corner, and
@@ -25,7 +20,7 @@ xcsb S VBP sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pF, loop zero, dampi
 xcp VBP VDD sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51 $ 0.15 pF on VBP beside the pair's gates
 
 * switched start-up leg
-xmss SU VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sense, about five times the bias current once it runs
+xmss SU VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sense, copy of the bias current
 xmsp SU VBN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, long so that the sense copy wins once the bias runs
 xmsi VBP SU VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injector, off once SU falls
 

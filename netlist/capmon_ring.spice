@@ -13,8 +13,7 @@ xmc_rail4 VSS VDDR VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20
 xmc_rail5 VSS VDDR VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ MOS decap, 0.84 pF
 
 * leg from VBN, filtered twice into vn_ring
-xmn_lega vp_filter VBN LEG_MID VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice MN2's current, two in series as MN2 is
-xmn_legb LEG_MID VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_leg vp_filter VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about twice MN2 current; its length against MN2's l=8 sets the ring's gain at the fast corners
 xmp_filter vp_filter vp_filter VDDR VDDR sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 6, diode for the first pole
 xmp_copy vn_ring vp_filter VDDR VDDR sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 6, 1:1 copy
 xmn_ring vn_ring vn_ring VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=2 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ gm/ID 16, 2 unit diodes at Ib, 2 fingers of w=1
@@ -22,8 +21,8 @@ xmn_ring vn_ring vn_ring VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=2 ad=0.58 as
 * leg from VBP, filtered twice into vp_ring
 * The leg stays on VDD, to which the core references VBP.
 xmp_leg vn_filter VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.66 l=4 ad=0.1914 as=0.1914 pd=1.9 ps=1.9 $ copy of MP1, 2.6 um2 on VBP
-xmn_filter vn_filter vn_filter VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode for the first pole, l=20 against flicker (6% of the reading's noise at l=4)
-xmn_copy vp_ring vn_filter VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 nf=2 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ 1:2 copy, two units, 2 fingers of w=1
+xmn_filter vn_filter vn_filter VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 16, diode for the first pole
+xmn_copy vp_ring vn_filter VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=2 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ gm/ID 16, 1:2 copy, two units, 2 fingers of w=1
 xmp_ring vp_ring vp_ring VDDR VDDR sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=2 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ gm/ID 8, 2 unit diodes at Ib, 2 fingers of w=1
 
 * first-pole capacitors

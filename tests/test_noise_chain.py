@@ -31,13 +31,30 @@ def test_port_is_not_an_inner_node(cases):
 def test_project_ring_chain_keeps_legs_filters_and_starve_devices():
     text, ports = ring_bias_chain((ROOT / "netlist" / "capmon_ring.spice").read_text())
     names = {line.split()[0].lower() for line in text.splitlines()[1:-1]}
-    assert {"xmn_lega", "xmn_legb", "xmp_leg", "xmn_ring", "xmp_ring", "xc_vn_filter", "xr_rail"} <= names
+    assert {"xmn_leg", "xmp_leg", "xmn_ring", "xmp_ring", "xc_vn_filter", "xr_rail"} <= names
     assert {f"xmn_starve{stage}" for stage in (1, 2, 3)} <= names
     assert not names & {"xmn_a1", "xmp_b2", "xc_a3", "xmp_latch_a1", "xmp_inv1"}
     assert ports[:6] == ["bottom1", "bottom2", "bottom3", "top1", "top2", "top3"]
     assert "xmn_starve2 bottom2 vn_ring vss vss" in text
-    assert "xmn_legb leg_mid vbn vss vss" in text
     assert "xmn_latch_starve2 hold_n vn_ring vss vss" in text
+
+
+def test_ring_chain_takes_in_the_middle_of_a_stacked_leg():
+    ring = "\n".join([".subckt capmon_ring VDD VSS VBP VBN OUT",
+                      "xmn_lega vp_filter VBN LEG_MID VSS sky130_fd_pr__nfet_01v8 w=2 l=20",
+                      "xmn_legb LEG_MID VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20",
+                      "xmp_filter vp_filter vp_filter VDDR VDDR sky130_fd_pr__pfet_01v8_lvt w=1 l=4",
+                      "xmp_copy vn_ring vp_filter VDDR VDDR sky130_fd_pr__pfet_01v8_lvt w=1 l=4",
+                      "xmn_ring vn_ring vn_ring VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4"]
+                     + [f"xmn_starve{stage} bottom{stage} vn_ring VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=4"
+                        for stage in (1, 2, 3)]
+                     + [f"xmp_starve{stage} top{stage} vp_ring VDDR VDDR sky130_fd_pr__pfet_01v8_lvt w=7 l=4"
+                        for stage in (1, 2, 3)]
+                     + ["xmn_a1 a1 a3 bottom1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+                        ".ends capmon_ring", ""])
+    text, _ = ring_bias_chain(ring)
+    assert "xmn_legb leg_mid vbn vss vss" in text
+    assert "xmn_a1" not in text
 
 
 def test_ring_chain_without_six_starve_devices_fails():
