@@ -188,6 +188,31 @@ by 0.41 count rms when the gate edges fall at random against the ring. A whole m
 takes a little over twice ``gate_cycles`` plus 2 x 100 cycles. The longest gate of 65,535
 cycles (1.31 ms) stays far below the 20-bit count at the fastest corner.
 
+Repeatability
+~~~~~~~~~~~~~
+
+Two readings of the same die differ by the noise of the bias mirrors and by the counts'
+quantization. The noise is an estimate from .noise, because ngspice's devices are silent in
+transient and it has no periodic noise analysis. The noise testbench runs the drawn core with
+both phases off and its switched capacitor replaced by a noiseless resistor that carries the
+bias current of a transient of the same core, and the ring's bias chain into its six starve
+devices. It integrates the mean starve current's spectrum through the difference of two
+consecutive gate means and refers the result to C through the equivalent's own dlnI/dlnC. The
+table gives one reading for the production gate at each corner, with the quantization of two
+counts whose gate edges fall at random against the ring.
+
+.. include:: datasheet_repeatability.rst
+
+Flicker noise of the core's NMOS mirror (MN1 and MN2) makes up most of the noise, and flicker
+does not average down with a longer gate: the scatter of the difference of two gate means is
+the same for every gate length. A longer gate only shrinks the quantization. Readings taken
+back to back do average down, because each one is a C1 gate followed by a C2 gate and the
+slow part of the flicker cancels between them. For a 1/f spectrum integrated through the
+transfer of M such readings averaged, the noise falls by 2.3 for four readings and by 10 for
+sixty-four, a little faster than the square root of M. To track a die's mismatch to better
+than the table's figure, average several readings of the production gate rather than
+lengthen the gate.
+
 Electrical characteristics
 --------------------------
 
@@ -216,6 +241,11 @@ missed:
   judged against reltol 1e-5"). The alpha testbench, at reltol 1e-3, reads the absolute
   frequency up to 267 ppm from converged (design notes, section "Numerical error of the
   testbenches"). No row needs the absolute frequency to better than 1%.
+
+- ``reading_noise``. One reading of two 300 us gates scatters by 0.054% of C at tt, 0.060% at
+  ss_cold and 0.053% at ff_hot (noise testbench, estimate from .noise on the extracted core and
+  the ring's schematic), against the project's 0.025%. A mirror long enough to meet it slows
+  the bias loop seven times (design notes, section "Reading noise from the NMOS mirror").
 
 ``signoff/pending`` also lists two records. The crossings of the process, supply and
 temperature ends meet every whole-macro row on the extracted core and clock generator,

@@ -7,7 +7,7 @@ cases (R2-1 to R2-4). The table keeps each finding with its failing case, its se
 the fix or the reason for none, and the test or run that covers it. Testbench names are
 those of ``signoff/capmon.toml``, and rows are named as there. A third review, of the
 first cut's runs, added DR-12 to DR-20, a fourth, of the drawn core and clock generator,
-added DR-21 to DR-25, and B-1 to B-3 are cases met while the model, the
+added DR-21 to DR-25, DR-31 came with the reading's noise, and B-1 to B-3 are cases met while the model, the
 sequencer and the whole-circuit testbench were built. Figures up to R2-4 are from the schematic, and
 later ones from the extracted core where they name it. "CI run" means the sign-off run of
 ``.ci/run`` on commit 3612195.
@@ -296,6 +296,20 @@ later ones from the extracted core where they name it. "CI run" means the sign-o
      - Rows ``stability``, ``startup`` and ``function_fast_cold``. Start-up under mismatch
        at tt and ss_cold, 10 samples each, reads 3.13 us at worst against 4 us (crossings
        record).
+   * - DR-31
+     - The reading's repeatability was unknown, because every testbench is a noiseless
+       transient. One reading of two 300 us gates scatters by 0.054% of C at tt, 0.060% at
+       ss_cold and 0.053% at ff_hot, nearly the same for any gate length, against capacitor
+       mismatch of about 0.16% that production tracks. MN2 and MN1 (w=1 l=8) give 81% of it.
+     - serious
+     - A noise testbench from .noise at every corner, with a project row of 0.025% of C.
+       The mirror cut by length was tried three ways. Only two l=20 devices in series meet
+       the row (0.021% at ss_cold on the schematic core), and they slow the bias loop seven
+       times, so the circuit is unchanged and the row stays on pending. The repeatability
+       and the averaging of readings are in the datasheet. The cut needs a change of the
+       core, such as chopping the mirror with the clock.
+     - ``noise`` at every corner (row ``reading_noise``, on pending). Design notes, section
+       "Reading noise from the NMOS mirror".
    * - B-1
      - A reset held low from time zero with no clock edge while it is low leaves the
        sequencer's start-up counter unknown in Icarus, because an asynchronous reset acts

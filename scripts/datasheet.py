@@ -22,6 +22,7 @@ from capmon.wave import WaveformError, read_wrdata  # noqa: E402
 
 DOC = ROOT / "doc"
 TABLES = DOC / "datasheet_tables.rst"
+REPEATABILITY = DOC / "datasheet_repeatability.rst"
 MODEL_SWEEP = DOC / "model_sweep.csv"
 PENDING = ROOT / "signoff" / "pending"
 CONFIGS = {"capmon": ROOT / "signoff" / "capmon.toml", "capmon_core": ROOT / "signoff" / "capmon_core.toml"}
@@ -38,6 +39,8 @@ STARTUP_LIMIT_US = 4.0
 # the sequencer gate that the datasheet works through, in 50 MHz cycles
 EXAMPLE_GATE = 15_000
 CLOCK_HZ = 50e6
+# rms of the difference of two counts, each cut at a random phase of the ring, 1/sqrt(6)
+QUANTIZATION_COUNTS = 1 / math.sqrt(6)
 
 # (configuration, row or "figure:bench.name", parameter)
 ELECTRICAL = [
@@ -48,6 +51,7 @@ ELECTRICAL = [
     ("capmon", "subharmonic", "Spread of the step sensitivity on 50/N MHz, dC/C from -1% to +1%"),
     ("capmon", "offset", "Equal-pair offset referred to C, no mismatch"),
     ("capmon", "offset_mismatch", "Offset from transistor mismatch, mean - 3 sigma to mean + 3 sigma"),
+    ("capmon", "reading_noise", "One reading's noise, two gates of 300 us, estimate from .noise"),
     ("capmon", "frequency", "Ring frequency, dC/C from -1% to +1%"),
     ("capmon", "startup", "Start-up to within 10% of the final frequency"),
     ("capmon", "stability", "Overshoot after a SEL step"),
@@ -229,6 +233,26 @@ class Sources:
         if bench == "whole":
             return f"{netlist}, sequencer RTL"
         return netlist
+
+
+def repeatability_table(sources, label):
+    """One reading's noise and the counts' quantization at each corner, production gate."""
+    gate = EXAMPLE_GATE / CLOCK_HZ
+    lines = [f".. written by scripts/datasheet.py from the noise and alpha testbenches of the {label}", "",
+             f".. list-table:: One reading, two gates of {EXAMPLE_GATE:,} cycles ({1e6 * gate:.0f} us), rms in % of C",
+             "   :header-rows: 1", "   :widths: 12 14 12 12 16 14", "",
+             "   * - Corner", "     - Noise, estimate from .noise", "     - Ring frequency",
+             "     - Counts a gate", "     - Quantization, gate edges at random", "     - Both"]
+    for corner in CORNERS:
+        noise = sources.printed("capmon", "noise", "reading_pct", corner)[0][0]
+        frequency = sources.printed("capmon", "alpha", "f_mhz", corner)[0][0] * 1e6
+        alphas = sources.printed("capmon", "alpha", "alpha", corner)[0]
+        counts = frequency * gate
+        quantization = 100 * QUANTIZATION_COUNTS / (counts * sum(alphas) / len(alphas))
+        lines += [f"   * - {corner}", f"     - {noise:.3f}%", f"     - {frequency / 1e6:.2f} MHz",
+                  f"     - {counts:,.0f}", f"     - {quantization:.3f}%",
+                  f"     - {math.hypot(noise, quantization):.3f}%"]
+    return lines + [""]
 
 
 def deck_cells(deck):
@@ -825,6 +849,8 @@ def main():
     else:
         lines += ["Every row of the tables above is met.", ""]
     args.out.mkdir(parents=True, exist_ok=True)
+    (args.out / REPEATABILITY.name).write_text("\n".join(repeatability_table(sources, args.label)))
+    progress(f"wrote {args.out / REPEATABILITY.name}")
     for name, data in PLOTS.items():
         (args.out / name).write_bytes(data)
         progress(f"wrote {args.out / name}")
