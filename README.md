@@ -172,6 +172,7 @@ that the kit's model gives the resized unit.
 | `startup` | whole macro with a 1 or 10 us ramp and the clock starting at 0 or 5 us, then the same sample again with a fast ramp for the final frequency | `t90_us`, `f_final_mhz` |
 | `power` | whole macro, settled, 1.8 V and 27 C | `power_uw` |
 | `core` | clock generator and core | `dlni_dlnc`, `leg_ppm`, `bias_ua` |
+| `noise` | a transient of the clock generator and core for the switched capacitor's current and voltage, then .noise of the core with both phases off, a noiseless resistor in place of the switched capacitor, and the ring's bias chain into its six starve devices | `reading_pct` (one reading of two 300 us gates, an estimate from .noise), `current_ppm`, `current_ppm_rthz_1k`, `dlni_dlnc` |
 | `coupling` (`signoff/capmon_core.toml`) | reads the extracted core | `coupling_pct`, each line's coupling difference in aF |
 | `clkgen`, `ring` | each block alone with a stand-in driver or bias | non-overlap, ring gain and 50 MHz ripple |
 | `model_fit` | the core alone with C2 at five values from -10% to +10%, the ring alone at three bias currents, then the fitted model in Icarus at C2 of +1% and -1% | the model's `alpha` (twice), `f_mhz` and its fitted parameters |
