@@ -1730,8 +1730,9 @@ from .noise, because ngspice's devices are silent in transient. The drawn core r
 phases off and a noiseless resistor from VDD to S that carries the bias current of a transient
 of the same core (297 kOhm and 0.576 uA at tt), and the ring's bias chain drives its six starve
 devices with their drains held at mid-supply. Flicker is 95% of the variance. MN2 gives 49%,
-MN1 32%, the ring's NMOS filter, copy and diode 13% and MP1 3%. The estimate's dlnI/dlnC, 1.143
-at tt, is within 1% of the core testbench's 1.155.
+MN1 32%, the ring's NMOS filter, copy and diode 13% and MP1 3%. The equivalent's dlnI/dlnC,
+which refers the noise to C, reads 1.143, 1.226 and 1.074 at tt, ss_cold and ff_hot, within 4%
+of the core testbench's 1.155, 1.175 and 1.097 (CI run of commit 658f8c6).
 
 At a given current the kit's flicker model makes the drain current's relative noise fall with
 L squared and barely with W (w=2 l=20 read the same as w=1 l=20). Three cuts were tried on the
