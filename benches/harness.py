@@ -60,6 +60,20 @@ CORE_MAXSTEP = "1n"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 CLOCK_PERIOD = 20e-9
+# The sensitivity record (make sensitivities) moves the clock: CAPMON_CLOCK_HZ sets the
+# frequency of the harness's clock sources and CLOCK_PERIOD together. The deck testbenches
+# (power, startup, clkgen, ring) keep their own 50 MHz source.
+CLOCK_HZ = os.environ.get("CAPMON_CLOCK_HZ", "")
+if CLOCK_HZ:
+    try:
+        CLOCK_PERIOD = 1 / float(CLOCK_HZ)
+    except (ValueError, ZeroDivisionError):
+        raise SystemExit(f"CAPMON_CLOCK_HZ {CLOCK_HZ!r} is not a frequency in Hz") from None
+    # Keep the clock near 50 MHz, since the run schedule's lowest frequencies assume it.
+    if not 45e6 <= 1 / CLOCK_PERIOD <= 55e6:
+        raise SystemExit(f"CAPMON_CLOCK_HZ {CLOCK_HZ!r} is outside 45 to 55 MHz")
+# Give the pulse times in ns, which writes exactly "9.9n 20n" at 50 MHz.
+CLOCK_PULSE = f"{(CLOCK_PERIOD / 2 - 100e-12) * 1e9:.10g}n {CLOCK_PERIOD * 1e9:.10g}n"
 # run past the last window, so that rounding never leaves it outside the record
 TAIL = 0.1e-6
 SUPPLY_RESISTANCE = 10
@@ -76,7 +90,7 @@ vdrv drv 0 pwl(0 0 {ramp} {vdd})
 vpad vpad 0 {vdd}
 
 * clock and select through kit buffers
-vclk clk_src 0 pulse(0 {vdd} {clk_start} 100p 100p 9.9n 20n)
+vclk clk_src 0 pulse(0 {vdd} {clk_start} 100p 100p {clock_pulse})
 xbclk clk_src 0 0 drv drv clk sky130_fd_sc_hd__buf_2
 {sel_source}
 xbsel sel_src 0 0 drv drv sel sky130_fd_sc_hd__buf_2
@@ -264,6 +278,7 @@ def simulate(env, name, netlist, tstop, ramp_us=1.0, clk_start_us=0.0, sel_edges
         name=name, header=env["header"], netlist=netlist, top=ROOT / "netlist" / "capmon.spice",
         extra=extra, ramp=f"{max(ramp_us, 1e-3) * 1e-6:.6e}", vdd=vdd, rsup=SUPPLY_RESISTANCE,
         clk_start=f"{clk_start_us * 1e-6:.6e}",
+        clock_pulse=CLOCK_PULSE,
         sel_source=sel_source or f"vsel sel_src 0 pwl({sel_pwl(vdd, sel_edges)})",
         options=options, save=save, before=before,
         run=run_lines(tstop + TAIL, maxstep, alters, c2_alter_target(netlist, MACRO_CORE) if alters else ""),
@@ -282,7 +297,7 @@ rsup sup vdd {rsup}
 vdrv drv 0 pwl(0 0 {ramp} {vdd})
 
 * clock and select through kit buffers
-vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 9.9n 20n)
+vclk clk_src 0 pulse(0 {vdd} 0 100p 100p {clock_pulse})
 xbclk clk_src 0 0 drv drv clk sky130_fd_sc_hd__buf_2
 vsel sel_src 0 pwl({sel_pwl})
 xbsel sel_src 0 0 drv drv sel sky130_fd_sc_hd__buf_2
@@ -327,7 +342,8 @@ def simulate_core(env, name, netlist, tstop, sel_edges=(), alters=(), extra="", 
     run = run_lines(tstop, CORE_MAXSTEP, alters, element)
     (folder / f"{name}.sp").write_text(CORE_DECK.format(
         name=name, header=env["header"], netlist=netlist, extra=extra, ramp="1e-6", vdd=vdd,
-        rsup=SUPPLY_RESISTANCE, sel_pwl=sel_pwl(vdd, sel_edges), options=options, save=save,
+        rsup=SUPPLY_RESISTANCE, clock_pulse=CLOCK_PULSE, sel_pwl=sel_pwl(vdd, sel_edges),
+        options=options, save=save,
         run=run, wave=wave.name))
     run_ngspice(folder, name, pause=CORE_PAUSE)
     return read_wrdata(wave, breakpoints=True)
@@ -398,8 +414,8 @@ class Timing:
     # the core alone, without the ring's filters, is within 2 ppm of its current by then
     CORE_SETTLED = 5.5e-6
     # PH1 is high in the first half of the CLK period, PH2 in the second
-    PH1_OFFSET = 5e-9
-    PH2_OFFSET = 15e-9
+    PH1_OFFSET = CLOCK_PERIOD / 4
+    PH2_OFFSET = 3 * CLOCK_PERIOD / 4
 
     def __init__(self, env, ramp_us=1.0, clk_start_us=0.0):
         corner = env["corner"]

@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 import harness
 from harness import measure
 
-CLOCK_HZ = 50e6
+CLOCK_HZ = 1 / harness.CLOCK_PERIOD
 STEP = 0.0025
 # a step of dC/C moves f by about 1.3 times as much
 F_PER_C = 1.3
