@@ -398,6 +398,10 @@ class Timing:
     # Any other point, as at the crossings, gets F_OTHER.
     F_LOW = {("tt", 1.8, 27): 10.0e6, ("ss_cold", 1.62, -40): 7.0e6, ("ff_hot", 1.98, 85): 12.9e6,
              ("ff_hot", 1.98, -40): 7.35e6}
+    # The sensitivity record (make sensitivities) moves tt by 20 mV or 10 C, and those
+    # points keep tt's schedule, so that every run of the record has its windows at the same times.
+    F_LOW |= {("tt", 1.78, 27): 10.0e6, ("tt", 1.82, 27): 10.0e6, ("tt", 1.8, 17): 10.0e6,
+              ("tt", 1.8, 37): 10.0e6}
     F_OTHER = 5e6
     # Step response of f after SEL: 0.3 us of dead time, then 88% of the step by 1.0 us,
     # and from there an exponential tail of 0.26 us.
