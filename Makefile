@@ -73,6 +73,13 @@ NUMERICAL_ERROR ?=
 numerical-error: layout
 	$(PYTHON) scripts/numerical_error.py --signoff $(SIGNOFF) $(NUMERICAL_ERROR)
 
+# f and the reading against supply, temperature and clock at tt, outside CI, into
+# doc/sensitivities.csv; SENSITIVITIES takes the script's options, such as --jobs 1
+SENSITIVITIES ?=
+.PHONY: sensitivities
+sensitivities: layout
+	$(PYTHON) scripts/sensitivities.py --signoff $(SIGNOFF) $(SENSITIVITIES)
+
 # model parameter files from the block fits at each corner, under model/params
 model-params:
 	$(PYTHON) scripts/model_params.py --signoff $(SIGNOFF)
