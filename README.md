@@ -303,6 +303,10 @@ runs the linearity, alpha and function testbenches again at reltol 1e-5 with max
 of 0.2 and 0.5 ns, and records each figure's numerical error against a third of its row's
 margin in `doc/numerical_error.csv`; `NUMERICAL_ERROR="--benches alpha --cases tt"` runs a
 part of it.
+`make sensitivities`, outside CI, runs the alpha testbench at tt at the nominal point, at
+1.78 and 1.82 V, at 17 and 37 C and with the clock at 49.5 and 50.5 MHz (`CAPMON_CLOCK_HZ`),
+and writes to `doc/sensitivities.csv` how far each moves f, and the reading's error in % of C
+per mV, per degree and per percent of clock that moves between two gates.
 
 ## Files
 
@@ -318,4 +322,4 @@ part of it.
 | `scripts/` | gm/ID sweep of the kit's devices, testbench timing report, results tables, model parameter files, model sweep, datasheet plots and tables |
 | `signoff/` | `capmon.toml` for the macro, `capmon_core.toml` for the drawn core, `capmon_clkgen.toml` for the drawn clock generator, the copies of the locked limits, and `pending` |
 | `tests/` | pytest suite, its generated inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | datasheet with its plots and generated tables, design review table, design notes, the crossings record, the model's sweep record and the layout picture |
+| `doc/` | datasheet with its plots and generated tables, design review table, design notes, the crossings record, the model's sweep record, the sensitivity record and the layout picture |
