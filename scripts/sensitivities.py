@@ -27,7 +27,7 @@ TARGET = Path("doc/sensitivities.csv")
 FLOOR_PPM = 130
 CLEAR_OF_FLOOR = 10
 
-# quantity: unit and the name of its sensitivity column
+# unit of each quantity's offsets
 QUANTITIES = {"vdd": "mV", "temp": "C", "clock": "%"}
 
 
