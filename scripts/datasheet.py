@@ -23,6 +23,7 @@ from capmon.wave import WaveformError, read_wrdata  # noqa: E402
 DOC = ROOT / "doc"
 TABLES = DOC / "datasheet_tables.rst"
 REPEATABILITY = DOC / "datasheet_repeatability.rst"
+SENSITIVITIES = DOC / "sensitivities.csv"
 MODEL_SWEEP = DOC / "model_sweep.csv"
 PENDING = ROOT / "signoff" / "pending"
 CONFIGS = {"capmon": ROOT / "signoff" / "capmon.toml", "capmon_core": ROOT / "signoff" / "capmon_core.toml"}
@@ -252,6 +253,34 @@ def repeatability_table(sources, label):
         lines += [f"   * - {corner}", f"     - {noise:.3f}%", f"     - {frequency / 1e6:.2f} MHz",
                   f"     - {counts:,.0f}", f"     - {quantization:.3f}%",
                   f"     - {math.hypot(noise, quantization):.3f}%"]
+    return lines + [""]
+
+
+def sensitivity_table():
+    """Drift of f and of one reading per unit of supply, temperature and clock, from make sensitivities."""
+    if not SENSITIVITIES.is_file():
+        raise DatasheetError(f"{SENSITIVITIES}: no such file, run make sensitivities")
+    text = SENSITIVITIES.read_text().splitlines()
+    if not text or not text[0].startswith("# written by"):
+        raise DatasheetError(f"{SENSITIVITIES}: no line that names the run that wrote it")
+    origin = text[0].lstrip("# ").split(";")[0].removeprefix("written by ")
+    records = list(csv.DictReader(line for line in text[1:] if line.strip()))
+    names = {"vdd": "VDD", "temp": "Temperature", "clock": "Clock frequency"}
+    units = {"mV": "mV", "C": "degree C", "%": "% of the clock"}
+    lines = [f".. list-table:: Drift at tt, from the alpha testbench by {origin}", "   :header-rows: 1",
+             "   :widths: 18 16 20 22", "", "   * - Quantity", "     - Points", "     - f, ppm per unit",
+             "     - One reading, % of C per unit"]
+    if sorted(record["quantity"] for record in records) != sorted(names):
+        raise DatasheetError(f"{SENSITIVITIES}: expected the quantities {', '.join(sorted(names))}")
+    for record in records:
+        unit = units.get(record["unit"])
+        if unit is None:
+            raise DatasheetError(f"{SENSITIVITIES}: unknown unit {record['unit']!r}")
+        ppm = number(record["ppm_per_unit"], SENSITIVITIES)
+        reading = number(record["reading_pct_per_unit"], SENSITIVITIES)
+        low, high = (number(record[key], SENSITIVITIES) for key in ("low", "high"))
+        lines += [f"   * - {names[record['quantity']]}", f"     - {low:+g} and {high:+g} {record['unit']}",
+                  f"     - {ppm:+,.0f} per {unit}", f"     - {reading:+.4f} per {unit}"]
     return lines + [""]
 
 
@@ -849,7 +878,8 @@ def main():
     else:
         lines += ["Every row of the tables above is met.", ""]
     args.out.mkdir(parents=True, exist_ok=True)
-    (args.out / REPEATABILITY.name).write_text("\n".join(repeatability_table(sources, args.label)))
+    (args.out / REPEATABILITY.name).write_text("\n".join(repeatability_table(sources, args.label)
+                                                         + sensitivity_table()))
     progress(f"wrote {args.out / REPEATABILITY.name}")
     for name, data in PLOTS.items():
         (args.out / name).write_bytes(data)
