@@ -218,9 +218,9 @@ the die temperature and the clock frequency. A quantity that changes between the
 of a reading moves the reading by its last column per unit, so divide the error you can
 accept by that column to find how steady each must stay over the 600 us of the two gates.
 Temperature matters most, because the ring's frequency moves by close to half a percent per
-degree (second table). The clock enters through the switched capacitor's current, so its frequency must hold
-as steady as a crystal reference holds it. Slow drifts that act on both gates alike cancel in
-the reading.
+degree (second table). The clock enters through the switched capacitor's current, so its
+frequency must hold as steady as a crystal reference holds it. Slow drifts that act on both
+gates alike cancel in the reading.
 
 Electrical characteristics
 --------------------------
