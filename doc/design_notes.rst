@@ -1773,3 +1773,19 @@ core with its own review, such as swapping MN1 and MN2 with the clock so that th
 moved up to the clock's frequency, or a higher current in the mirror. The ring's NMOS filter and
 copy at l=20 remove 9% of the variance without touching the core's loop, and are best set when
 the ring is drawn.
+
+Problems met while the noise testbench was built:
+
+- ``wrdata ... all`` in plot noise1 writes the frequency scale twice and names each device's
+  parts NAME.1overf, NAME.id and so on, so the project's wrdata reader refused the file
+  (noise testbench at tt, first run). The testbench reads that file with its own reader and
+  takes a device's total as the vector that no other vector extends.
+- At l=24 and l=40 ngspice stops with "could not find a valid modelname": the kit's
+  nfet_01v8 bins end at l=20. Longer mirrors were tried as two l=20 devices in series.
+- The ring's bias chain is cut from the ring's netlist by its nets, and a stacked leg's middle
+  net belonged to none of them, so the chain lost the leg and vn_ring fell to 0.14 V (attempt
+  2, first run). The chain now takes in every net whose elements touch only the chain, except
+  a starve device's drain, with a pytest case on a stacked leg.
+- Point samples of the copy's current in a transient read 0.14 uA where the cycle mean was
+  0.42 uA, because the copy's drain follows VDD's ripple and a long device's drain capacitance
+  carries it. Every current in these notes is a mean over whole clock cycles.
