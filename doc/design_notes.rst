@@ -1763,7 +1763,12 @@ corner), and the core's settling in the core testbench's deck at tt:
      - 8 us
      - 1.5 us
 
-Only the series mirror meets the row, and it makes the bias loop seven times slower. The
+Only the series mirror meets the row, and it makes the bias loop seven times slower. Its
+mirror row was drawn as well, upright devices between dummies in a row 19 um taller, in a
+copy of the layout script that was not kept (core 88.1 by 93.1 um, DRC and LVS clean). On
+that extraction the core configuration's offset testbench read 5.66% against 0.3%, because the
+core's current was still 0.1% short of its value at 13 us where the testbench's windows assume
+it settled by 6.5 us. The
 whole-macro testbenches wait out the loop after every step of C (a tail of 0.26 us today), so
 their transients and CI's time would grow several times, and the loop's stability and start-up
 would need a new review. The lower gm and larger gate capacitance on VBN are inherent to a
