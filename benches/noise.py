@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 import harness
-from capmon.netlist import c2_units, devices, node_path, ring_bias_chain, _probe
+from capmon.netlist import c2_capacitance_paths, devices, node_path, ring_bias_chain
 
 # production gate of the sequencer, 15,000 clock cycles
 GATE_CYCLES = 15000
@@ -141,8 +141,7 @@ def main():
           f"{resistance / 1e3:.1f} kOhm", flush=True)
 
     # operating currents of the starve devices at R and at R(1 + R_STEP), and C2's units
-    units = c2_units(text)
-    unit_paths = [_probe("c", core, unit, "c1", "capacitance") for unit in units]
+    unit_paths = c2_capacitance_paths(text, core)
     sense = " ".join(f"i(vsense_{stage})" for stage in STAGES)
     run = "\n".join([
         "op", f"print {sense}", *(f"print {path}" for path in unit_paths),

@@ -413,6 +413,9 @@ def node_path(text, top, name, core=CORE):
         prefix = device.path.split(".")[:-1]
         if net in device.nodes and net == "_".join(prefix + [name.lower()]):
             return ".".join([top] + prefix + [name.lower()])
+    # A flat extraction names the net of an inner cell xbias_su in the core itself
+    if any(net in device.nodes and "." not in device.path for device in found):
+        return f"{top}.{net}"
     raise NetlistError(f"net {net} of {core} has no device that shows its hierarchy")
 
 
@@ -486,3 +489,8 @@ def ring_bias_chain(text, ring="capmon_ring", name="capmon_ring_bias"):
     lines[0] += " " + " ".join(extra)
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n", extra
+
+
+def c2_capacitance_paths(text, top, core=CORE):
+    """ngspice paths of the capacitance of each of C2's units, seen from top."""
+    return [_probe("c", top, unit, "c1", "capacitance") for unit in c2_units(text, core)]

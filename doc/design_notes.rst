@@ -1794,3 +1794,52 @@ Problems met while the noise testbench was built:
 - Point samples of the copy's current in a transient read 0.14 uA where the cycle mean was
   0.42 uA, because the copy's drain follows VDD's ripple and a long device's drain capacitance
   carries it. Every current in these notes is a mean over whole clock cycles.
+
+Drift of a reading with supply, temperature and clock
+-----------------------------------------------------
+
+``make sensitivities`` runs the alpha testbench at tt at 1.8 V plus and minus 20 mV, at 27 C
+plus and minus 10 C and with the clock at 50 MHz plus and minus 1%, and writes
+doc/sensitivities.csv (commit 0b0b515, 20.7 minutes, 36 CPU minutes). A quantity that moves
+between the two gates of a reading moves it by (df/f per unit) / alpha:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - df/f at the two points
+     - f per unit
+     - One reading per unit
+   * - VDD
+     - +3,460 and -2,857 ppm
+     - -158 ppm per mV
+     - -0.0143% of C per mV
+   * - Temperature
+     - -43,982 and +45,475 ppm
+     - +4,473 ppm per degree
+     - +0.406% of C per degree
+   * - Clock
+     - -14,914 and +14,979 ppm
+     - +14,947 ppm per percent
+     - +1.357% of C per percent
+
+The smallest df/f is 22 times the alpha testbench's window noise of at most 130 ppm at
+reltol 1e-3, so every point ran at the testbench's own setting. The clock moves f by 1.49
+times its own change, more than alpha, because the parasitic charge on the top plate moves
+with the clock as C does. The temperature figure is the ring's and the bias's together, and
+it sets how steady the die must be over the 600 us of a reading: 0.06 C moves it by the
+project's 0.025% of C.
+
+Offset runs seeded at the core's operating point, tried and dropped
+-------------------------------------------------------------------
+
+The offset runs spend 6.5 of their 15.9 us on the supply ramp and the core's start-up. A
+copy of the offset testbench first solved the core's operating point with both phases off and
+a resistor of 1 / (f_clk 1.34 C2) in place of the switched capacitor (the noise testbench's
+equivalent), then started the transient there with the supply on and the C1 window at 3 us.
+The core's current was within 3 ppm of its final value by 2.5 us, but the C2 window after the
+SEL edge read about 50 ppm higher than after a full start-up, so the offset at tt moved from
+0.0049% to 0.0122% and settle_offset read 25 ppm against 20 (``signoff sim`` offset at tt,
+with only the bias nodes seeded, and 23 ppm with every node of the core seeded). The idle C2
+plate still drifts when it is selected, and that drift depends on how long it was parked, so
+the runs keep the full start-up.

@@ -21,6 +21,7 @@ def test_s_node_in_both_netlist_styles(cases):
     assert node_path(case(cases, "core_schematic_style.spice"), "xcore", "S") == "xcore.s"
     assert node_path(case(cases, "core_schematic_style.spice"), "xcore", "SU") == "xcore.xbias.su"
     assert node_path(case(cases, "core_extracted_style.spice"), "xcore", "S") == "xcore.s"
+    assert node_path(case(cases, "core_extracted_style.spice"), "xcore", "SU") == "xcore.xbias_su"
 
 
 def test_port_is_not_an_inner_node(cases):
