@@ -240,7 +240,7 @@ Where the specification is not met
 ----------------------------------
 
 The list at the end of the tables names every row that the run misses, and
-``signoff/pending`` gives the reason and the attempts for each. One row of the tables is
+``signoff/pending`` gives the reason and the attempts for each. Two rows of the tables are
 missed:
 
 - ``timestep``. At the function testbench's simulator setting (reltol 1e-4, 0.2 ns maximum

@@ -1,4 +1,4 @@
-.. written by scripts/datasheet.py from build/signoff (CI run of commit 658f8c6)
+.. written by scripts/datasheet.py from build/signoff (CI run of commit 54433ff)
 
 .. |model_sweep| replace:: commit 74e77b2
 .. |model_params| replace:: at commit 817b794
@@ -11,14 +11,14 @@
 .. |example_resolution| replace:: 0.040%
 .. |core_size| replace:: 88.1 um by 73.8 um
 .. |clkgen_size| replace:: 44.1 um by 12.5 um
-.. |linearity_run| replace:: CI run of commit 658f8c6
-.. |alpha_run| replace:: CI run of commit 658f8c6
-.. |alpha_model_run| replace:: CI run of commit 658f8c6
-.. |startup_run| replace:: CI run of commit 658f8c6
-.. |step_run| replace:: CI run of commit 658f8c6
-.. |model_run| replace:: CI run of commit 658f8c6
+.. |linearity_run| replace:: CI run of commit 54433ff
+.. |alpha_run| replace:: CI run of commit 54433ff
+.. |alpha_model_run| replace:: CI run of commit 54433ff
+.. |startup_run| replace:: CI run of commit 54433ff
+.. |step_run| replace:: CI run of commit 54433ff
+.. |model_run| replace:: CI run of commit 54433ff
 
-Every figure in these tables is from the CI run of commit 658f8c6. Min and Max are the smallest and largest value over the three corners, and Typ gives every value at tt. The sequencer and flow rows come from one run each. The Source column says what the testbench simulates, and the Status column judges the row against its limit in the specification or the project's own rows.
+Every figure in these tables is from the CI run of commit 54433ff. Min and Max are the smallest and largest value over the three corners, and Typ gives every value at tt. The sequencer and flow rows come from one run each. The Source column says what the testbench simulates, and the Status column judges the row against its limit in the specification or the project's own rows.
 
 .. list-table:: Electrical characteristics
    :header-rows: 1
@@ -96,6 +96,15 @@ Every figure in these tables is from the CI run of commit 658f8c6. Min and Max a
      - met
      - extracted core and clock generator
      - offset
+   * - One reading's noise, two gates of 300 us, estimate from .noise (``reading_noise``)
+     - 0.05264
+     - 0.05409
+     - 0.05968
+     - %
+     - at most 0.025
+     - missed at tt, ss_cold, ff_hot
+     - extracted core and clock generator, schematic ring
+     - noise
    * - Ring frequency, dC/C from -1% to +1% (``frequency``)
      - 7.427
      - 10.66 to 10.9
@@ -361,4 +370,5 @@ Every figure in these tables is from the CI run of commit 658f8c6. Min and Max a
 
 Rows not met:
 
+- reading_noise (capmon) is missed at tt, ss_cold, ff_hot
 - timestep (capmon) is missed at tt

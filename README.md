@@ -61,11 +61,11 @@ its sequencer and gives the electrical table and curves over corners.
 
 ## Results
 
-Every figure below is from the CI sign-off run of commit 658f8c6 (`.ci/run` in a clean
+Every figure below is from the CI sign-off run of commit 54433ff (`.ci/run` in a clean
 clone with an empty HOME, which runs `signoff run` on the three configurations), from
 ngspice with the kit's models unless its Source says otherwise. The circuit is that of
-commit 2867949, and against its run only the function testbench's figures moved, since
-that testbench now runs at reltol 1e-4. `scripts/results_table.py` typed the tables out from that run's
+commit 2867949. Every figure repeats that of the CI run of 658f8c6, and the row
+reading_noise is new. `scripts/results_table.py` typed the tables out from that run's
 `values.csv` of each configuration. Each cell is the worst value at that corner (the range,
 for a row with two bounds), and each row names its testbench in the configuration. The
 Source column says what the testbench simulates: the whole-macro testbenches read the
@@ -114,6 +114,7 @@ each, shown under tt.
 | nonoverlap_max | 1.083 | 1.774 | 0.7874 | at most 2 | ns | extracted capmon_clkgen, other cells schematic |
 | ring_gain | 0.9402 | 0.9567 | 0.9082 | at least 0.9 |  | schematic |
 | ring_ripple | 3.716e-05 | 4.275e-05 | 4.676e-05 | at most 0.0001 |  | schematic |
+| reading_noise | 0.05409 | 0.05968 | 0.05264 | at most 0.025 | % | extracted capmon_core, capmon_clkgen, other cells schematic |
 
 `signoff/capmon_core.toml` (the drawn core alone):
 
@@ -129,9 +130,15 @@ each, shown under tt.
 | nonoverlap_min | 1.057 | 1.768 | 0.753 | at least 0.5 | ns | extracted capmon_clkgen, other cells schematic |
 | nonoverlap_max | 1.083 | 1.774 | 0.7876 | at most 2 | ns | extracted capmon_clkgen, other cells schematic |
 
-The one row still missed, timestep, stands on `signoff/pending` with its reason and
-attempts: at tt the function testbench's setting reads f up to 56 ppm from reltol 1e-5 at
-the same step (123 ppm at reltol 3e-4 before), and alpha_select 0.016% from it. The list also names two records made outside CI on
+Two rows are missed, and each stands on `signoff/pending` with its reason and attempts.
+At tt the function testbench's setting reads f up to 56 ppm from reltol 1e-5 at the same
+step (row timestep, 123 ppm at reltol 3e-4 before), and alpha_select 0.016% from it. One
+reading of two 300 us gates scatters by 0.054% to 0.060% of C (row reading_noise, an
+estimate from .noise) against the project's 0.025%, mostly from the flicker of the core's
+NMOS mirror. The three cuts of that mirror that were tried either miss the row or slow the
+bias loop seven times (design notes, section "Reading noise from the NMOS mirror"). The
+datasheet gives the repeatability of a reading at each corner and its drift with supply,
+temperature and clock (`make sensitivities`, outside CI). The list also names two records made outside CI on
 this circuit. The crossings record (`make crossings`, 2026-12-26) meets every whole-macro
 row at every crossing on the extracted core and clock generator, with alpha_select lowest
 at fs and 85 C (0.939), and lists the ring
@@ -141,14 +148,12 @@ the function and alpha testbenches, each within a third of its row's margin of r
 testbench. The extracted core's dlnI/dlnC over 30 mismatch samples at ff, 1.98 V and
 -40 C reads 1.035 to 1.158 (offset testbench, crossings record).
 
-The run took 64 minutes on 8 cores (3,854 s from the Python tests to the datasheet check),
+The run took 65 minutes on 8 cores (3,878 s from the Python tests to the datasheet check),
 over the limit of 60 and far from the aim of 30. Its testbenches of `signoff/capmon.toml`
-took 22,945 ngspice CPU s and about 2,600 s of plain decks and logic runs, and the three
-planted faults of that configuration 167 s. The function testbench's move to reltol 1e-4
-raised its CPU from 3,834 to 4,751 s, while the linearity and offset testbenches read
-1,000 s less than in the run of 2867949 with the same decks. The CPU ledger in the design
-notes gives the measured cost of each testbench and the steps that would bring it down
-further.
+took 23,097 ngspice CPU s and about 2,700 s of plain decks and logic runs, and the three
+planted faults of that configuration 165 s. The new noise testbench took 79 CPU s at the
+three corners. The CPU ledger in the design notes gives the measured cost of each
+testbench and the steps that would bring it down further.
 
 ## Testbenches
 
