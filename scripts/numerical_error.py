@@ -316,42 +316,58 @@ class Run:
         return None
 
 
-def run_all(runs, jobs, signoff, config, stamp):
-    """Run side by side on jobs slots; return the names of failed runs."""
-    waiting = list(runs)
-    running, failed = [], []
+def run_side_by_side(items, jobs, label, start, finish):
+    """Run items on jobs slots and return the failed items' names with their problems.
+
+    start(item) launches an item's process and returns how to show it; finish(item) returns
+    a problem or None, and a summary of the finished run.
+    """
+    waiting = list(items)
+    running, failed = [], {}
 
     # stop the started runs on an interrupt
     def stop(number, frame):
-        for run in running:
-            os.killpg(run.process.pid, signal.SIGTERM)
-        sys.exit(f"numerical-error: stopped, {len(running)} runs ended")
+        for item in running:
+            os.killpg(item.process.pid, signal.SIGTERM)
+        sys.exit(f"{label}: stopped, {len(running)} runs ended")
     signal.signal(signal.SIGINT, stop)
     signal.signal(signal.SIGTERM, stop)
 
     while waiting or running:
-        for run in list(running):
-            if run.process.poll() is None:
+        for item in list(running):
+            if item.process.poll() is None:
                 continue
-            running.remove(run)
-            problem = run.finish(stamp)
-            minutes = (time.time() - run.started) / 60
+            running.remove(item)
+            minutes = (time.time() - item.started) / 60
+            problem, summary = finish(item)
             if problem:
-                failed.append(run.name)
-                print(f"numerical-error: {run.name} FAILED after {minutes:.1f} min: {problem}", flush=True)
+                failed[item.name] = problem
+                print(f"{label}: {item.name} FAILED after {minutes:.1f} min: {problem}", flush=True)
             else:
-                cpu = sum(run.results()[1].values())
-                print(f"numerical-error: {run.name} finished in {minutes:.1f} min, {cpu:.0f} s ngspice CPU",
-                      flush=True)
+                print(f"{label}: {item.name} finished in {minutes:.1f} min, {summary}", flush=True)
 
         while waiting and len(running) < jobs:
-            run = waiting.pop(0)
-            run.start(signoff, config)
-            running.append(run)
-            setting = f"CAPMON_SETTING={run.value!r}" if run.value else "testbench setting"
-            print(f"numerical-error: {run.name} started ({setting}), {len(waiting)} waiting", flush=True)
+            item = waiting.pop(0)
+            shown = start(item)
+            running.append(item)
+            print(f"{label}: {item.name} started ({shown}), {len(waiting)} waiting", flush=True)
         time.sleep(5)
     return failed
+
+
+def run_all(runs, jobs, signoff, config, stamp):
+    """Run side by side on jobs slots; return the names of failed runs."""
+    def start(run):
+        run.start(signoff, config)
+        return f"CAPMON_SETTING={run.value!r}" if run.value else "testbench setting"
+
+    def finish(run):
+        problem = run.finish(stamp)
+        if problem:
+            return problem, ""
+        return None, f"{sum(run.results()[1].values()):.0f} s ngspice CPU"
+
+    return list(run_side_by_side(runs, jobs, "numerical-error", start, finish))
 
 
 # Record

@@ -7,7 +7,6 @@ import datetime
 import io
 import os
 import resource
-import signal
 import subprocess
 import sys
 import time
@@ -170,46 +169,25 @@ def problem(point, rows):
 
 def run_all(points, jobs, signoff, rows):
     """Run the points side by side on jobs slots; return the failed points' names with their reasons."""
-    waiting = list(points)
-    running, failed = [], {}
+    def start(point):
+        environment = dict(os.environ) | point.environment
+        (ROOT / point.log).parent.mkdir(parents=True, exist_ok=True)
+        with open(ROOT / point.log, "w") as handle:
+            handle.write(f"$ {point.shown(signoff)}\n")
+            handle.flush()
+            point.process = subprocess.Popen(point.command(signoff), cwd=ROOT, env=environment, stdout=handle,
+                                             stderr=subprocess.STDOUT, start_new_session=True)
+        point.started = time.time()
+        return point.shown(signoff)
 
-    # stop the started runs on an interrupt
-    def stop(number, frame):
-        for point in running:
-            os.killpg(point.process.pid, signal.SIGTERM)
-        sys.exit(f"sensitivities: stopped, {len(running)} runs ended")
-    signal.signal(signal.SIGINT, stop)
-    signal.signal(signal.SIGTERM, stop)
+    def finish(point):
+        reason = problem(point, rows)
+        if reason:
+            return reason, ""
+        figures, cpu = results(point)
+        return None, f"{sum(cpu.values()):.0f} s ngspice CPU, f_mhz {figures['f_mhz'][0]:.6g}"
 
-    while waiting or running:
-        for point in list(running):
-            if point.process.poll() is None:
-                continue
-            running.remove(point)
-            minutes = (time.time() - point.started) / 60
-            reason = problem(point, rows)
-            if reason:
-                failed[point.name] = reason
-                print(f"sensitivities: {point.name} FAILED after {minutes:.1f} min: {reason}", flush=True)
-            else:
-                figures, cpu = results(point)
-                print(f"sensitivities: {point.name} finished in {minutes:.1f} min, {sum(cpu.values()):.0f} s "
-                      f"ngspice CPU, f_mhz {figures['f_mhz'][0]:.6g}", flush=True)
-
-        while waiting and len(running) < jobs:
-            point = waiting.pop(0)
-            environment = dict(os.environ) | point.environment
-            (ROOT / point.log).parent.mkdir(parents=True, exist_ok=True)
-            with open(ROOT / point.log, "w") as handle:
-                handle.write(f"$ {point.shown(signoff)}\n")
-                handle.flush()
-                point.process = subprocess.Popen(point.command(signoff), cwd=ROOT, env=environment, stdout=handle,
-                                                 stderr=subprocess.STDOUT, start_new_session=True)
-            point.started = time.time()
-            running.append(point)
-            print(f"sensitivities: {point.name} started, {len(waiting)} waiting: {point.shown(signoff)}", flush=True)
-        time.sleep(5)
-    return failed
+    return record.run_side_by_side(points, jobs, "sensitivities", start, finish)
 
 
 def main():

@@ -16,8 +16,9 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 
 
-def _load_generator():
-    spec = importlib.util.spec_from_file_location("make_cases", CASES / "make_cases.py")
+def load_module(path):
+    """A script of the project, imported from its file."""
+    spec = importlib.util.spec_from_file_location(path.stem, path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
@@ -25,7 +26,17 @@ def _load_generator():
 
 @pytest.fixture(scope="session")
 def synth():
-    return _load_generator()
+    return load_module(CASES / "make_cases.py")
+
+
+@pytest.fixture(scope="session")
+def record():
+    return load_module(ROOT / "scripts" / "numerical_error.py")
+
+
+@pytest.fixture(scope="session")
+def sensitivities():
+    return load_module(ROOT / "scripts" / "sensitivities.py")
 
 
 @pytest.fixture(scope="session")

@@ -1,19 +1,6 @@
 # Tests of the sensitivity record
 
-import importlib.util
-from pathlib import Path
-
 import pytest
-
-SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "sensitivities.py"
-
-
-@pytest.fixture(scope="module")
-def script():
-    spec = importlib.util.spec_from_file_location("sensitivities", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def run(f_mhz, alphas=(1.1, 1.1)):
@@ -21,14 +8,14 @@ def run(f_mhz, alphas=(1.1, 1.1)):
     return {"f_mhz": [f_mhz, f_mhz * 1.011, f_mhz * 0.989], "alpha": list(alphas)}
 
 
-def test_two_sided_sensitivity_and_reading(script):
+def test_two_sided_sensitivity_and_reading(sensitivities):
     figures = {
         "nominal": run(10.0, alphas=(1.12, 1.08)),
         "vdd_1.78": run(10.002), "vdd_1.82": run(9.998),
         "temp_17": run(9.99), "temp_37": run(10.01),
         "clock_49.5MHz": run(9.9), "clock_50.5MHz": run(10.1),
     }
-    lines = {line["quantity"]: line for line in script.lines(figures)}
+    lines = {line["quantity"]: line for line in sensitivities.lines(figures)}
     assert list(lines) == ["vdd", "temp", "clock"]
 
     # supply: +200 ppm at -20 mV, -200 ppm at +20 mV
@@ -46,22 +33,22 @@ def test_two_sided_sensitivity_and_reading(script):
     assert lines["clock"]["reading_pct_per_unit"] == pytest.approx(1 / 1.1)
 
 
-def test_floor(script):
+def test_floor(sensitivities):
     line = {"df_low_ppm": 5000, "df_high_ppm": -5000, "floor_ppm": 130}
-    assert not script.near_floor(line)
-    assert script.near_floor(line | {"df_high_ppm": -400})
+    assert not sensitivities.near_floor(line)
+    assert sensitivities.near_floor(line | {"df_high_ppm": -400})
 
 
-def test_csv_has_header_line_and_every_column(script):
-    figures = {point.name: run(10.0 + point.offset * 1e-3) for point in script.POINTS}
-    text = script.csv_text(script.lines(figures), "written by a test")
+def test_csv_has_header_line_and_every_column(sensitivities):
+    figures = {point.name: run(10.0 + point.offset * 1e-3) for point in sensitivities.POINTS}
+    text = sensitivities.csv_text(sensitivities.lines(figures), "written by a test")
     first, columns, *rows = text.splitlines()
     assert first == "# written by a test"
-    assert columns.split(",") == script.COLUMNS
+    assert columns.split(",") == sensitivities.COLUMNS
     assert len(rows) == 3
 
 
-def test_missing_point_fails(script):
+def test_missing_point_fails(sensitivities):
     figures = {"nominal": run(10.0), "vdd_1.78": run(10.0)}
     with pytest.raises(KeyError):
-        script.lines(figures)
+        sensitivities.lines(figures)
