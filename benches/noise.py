@@ -108,7 +108,7 @@ def write_deck(env, name, text, chain, chain_ports, s_node, resistance, sums, ru
 
 
 def describe(found, path):
-    """A device of the core or the ring's chain, by its nets and size."""
+    """A device of the core or the ring's chain, by its model and nets."""
     top, _, inner = path.partition(".")
     if top == harness.BENCH_CORE:
         for device in found:

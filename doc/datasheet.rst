@@ -253,7 +253,7 @@ missed:
 
 - ``reading_noise``. One reading of two 300 us gates scatters by 0.054% of C at tt, 0.060% at
   ss_cold and 0.053% at ff_hot (noise testbench, estimate from .noise on the extracted core and
-  the ring's schematic), against the project's 0.025%. A mirror long enough to meet it slows
+  the ring's schematic, CI run of commit 54433ff), against the project's 0.025%. A mirror long enough to meet it slows
   the bias loop seven times (design notes, section "Reading noise from the NMOS mirror").
 
 ``signoff/pending`` also lists two records. The crossings of the process, supply and

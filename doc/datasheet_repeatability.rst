@@ -1,6 +1,6 @@
 .. written by scripts/datasheet.py from the noise and alpha testbenches of the CI run of commit 54433ff
 
-.. list-table:: One reading, two gates of 15,000 cycles (300 us), rms in % of C
+.. list-table:: One reading, two gates of 15,000 cycles (300 us), rms in % of C, extracted core and clock generator with the ring's schematic, CI run of commit 54433ff
    :header-rows: 1
    :widths: 12 14 12 12 16 14
 

@@ -1682,6 +1682,15 @@ linearity and offset testbenches, with the same decks, read 1,014 s less than in
 2867949, which is the spread between two runs of the same work. The 60-minute limit is
 still missed by 4 minutes.
 
+The noise testbench added 79 ngspice CPU s at the three corners (CI run of 54433ff). The
+clean-clone CI run of commit e505209, the same circuit and testbenches, took 3,805 s (63
+minutes) and printed these ngspice CPU seconds for ``signoff/capmon.toml``: linearity 9,407,
+offset 5,640, function 4,718, alpha 963, model 912, whole 439, model_fit 306, core 293 and
+noise 80, 22,758 in all, and 2,681 wall seconds of plain decks and logic. The 60-minute
+limit is missed by 3 minutes. The step tried in this round, offset runs seeded at the core's
+operating point, was dropped (section "Offset runs seeded at the core's operating point,
+tried and dropped").
+
 Testbench problems met while changing the circuit
 -------------------------------------------------
 
@@ -1724,7 +1733,8 @@ Reading noise from the NMOS mirror
 ----------------------------------
 
 The noise testbench (``signoff sim signoff/capmon.toml noise`` at each corner on the circuit of
-commit f173d9c) estimates one reading's scatter, two consecutive gates of 300 us, at 0.054% of
+commit f173d9c, extracted core and clock generator with the ring's schematic, and the same in
+the CI runs of 54433ff and e505209) estimates one reading's scatter, two consecutive gates of 300 us, at 0.054% of
 C at tt, 0.060% at ss_cold and 0.053% at ff_hot, against the project's 0.025%. It is an estimate
 from .noise, because ngspice's devices are silent in transient. The drawn core runs with both
 phases off and a noiseless resistor from VDD to S that carries the bias current of a transient
@@ -1800,7 +1810,8 @@ Drift of a reading with supply, temperature and clock
 
 ``make sensitivities`` runs the alpha testbench at tt at 1.8 V plus and minus 20 mV, at 27 C
 plus and minus 10 C and with the clock at 50 MHz plus and minus 1%, and writes
-doc/sensitivities.csv (commit 0b0b515, 20.7 minutes, 36 CPU minutes). A quantity that moves
+doc/sensitivities.csv (commit 0b0b515, 20.7 minutes, 36 CPU minutes, extracted core and clock
+generator with the ring's schematic). A quantity that moves
 between the two gates of a reading moves it by (df/f per unit) / alpha:
 
 .. list-table::

@@ -299,7 +299,8 @@ later ones from the extracted core where they name it. "CI run" means the sign-o
    * - DR-31
      - The reading's repeatability was unknown, because every testbench is a noiseless
        transient. One reading of two 300 us gates scatters by 0.054% of C at tt, 0.060% at
-       ss_cold and 0.053% at ff_hot, nearly the same for any gate length, against capacitor
+       ss_cold and 0.053% at ff_hot (noise testbench on the extracted core and clock
+       generator with the ring's schematic, CI run of 54433ff), nearly the same for any gate length, against capacitor
        mismatch of about 0.16% that production tracks. MN2 and MN1 (w=1 l=8) give 81% of it.
      - serious
      - A noise testbench from .noise at every corner, with a project row of 0.025% of C.

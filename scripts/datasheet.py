@@ -240,7 +240,8 @@ def repeatability_table(sources, label):
     """One reading's noise and the counts' quantization at each corner, production gate."""
     gate = EXAMPLE_GATE / CLOCK_HZ
     lines = [f".. written by scripts/datasheet.py from the noise and alpha testbenches of the {label}", "",
-             f".. list-table:: One reading, two gates of {EXAMPLE_GATE:,} cycles ({1e6 * gate:.0f} us), rms in % of C",
+             f".. list-table:: One reading, two gates of {EXAMPLE_GATE:,} cycles ({1e6 * gate:.0f} us), rms in % of C, "
+             f"extracted core and clock generator with the ring's schematic, {label}",
              "   :header-rows: 1", "   :widths: 12 14 12 12 16 14", "",
              "   * - Corner", "     - Noise, estimate from .noise", "     - Ring frequency",
              "     - Counts a gate", "     - Quantization, gate edges at random", "     - Both"]

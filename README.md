@@ -134,7 +134,7 @@ Two rows are missed, and each stands on `signoff/pending` with its reason and at
 At tt the function testbench's setting reads f up to 56 ppm from reltol 1e-5 at the same
 step (row timestep, 123 ppm at reltol 3e-4 before), and alpha_select 0.016% from it. One
 reading of two 300 us gates scatters by 0.054% to 0.060% of C (row reading_noise, an
-estimate from .noise) against the project's 0.025%, mostly from the flicker of the core's
+estimate from .noise on the extracted core and clock generator with the ring's schematic) against the project's 0.025%, mostly from the flicker of the core's
 NMOS mirror. The three cuts of that mirror that were tried either miss the row or slow the
 bias loop seven times (design notes, section "Reading noise from the NMOS mirror"). The
 datasheet gives the repeatability of a reading at each corner and its drift with supply,
