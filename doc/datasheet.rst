@@ -54,8 +54,8 @@ Macro ports
      - 0 selects C1, 1 selects C2, taken in while PH1 is high
    * - OUT
      - output
-     - ring frequency, a square wave from VSS to the ring's own rail, which sits about 45
-       to 60 mV under VDD (ring testbench, schematic)
+     - ring frequency, a square wave from VSS to the ring's filtered rail, which sits under
+       VDD by the ring's current through the 5 kOhm rail resistor
 
 Using the macro
 ---------------
@@ -71,14 +71,24 @@ SEL can change at any time. A latch in the core takes it in while PH1 is high, s
 that arrives in PH2 acts at the next PH1. The select gates therefore change only while the
 switched node is held at VDD, never while a capacitor shares its charge with the bias, and
 the settled frequency hardly depends on the phase of the SEL edge (row ``sel_phase``).
-After a SEL edge the frequency holds for about 0.3 us, makes 88% of its step by 1 us and
-then settles with a time constant of about 0.26 us (function testbench at each corner on
-the extracted core and clock generator, the figures behind the testbenches' waits), as the
-step response below shows for the CI run. The
-sequencer waits 2.0 us after each change of SEL before its gate opens. After the supply
-ramp or the clock's start, the ring reaches 90% of its final frequency within 4 us (row
-``startup``). The testbenches take their first window about 6 us after the later of the
-two, when the bias has settled to within 5 ppm.
+At tt, ss_cold and ff_hot, for a step to the larger capacitor, the frequency holds for
+about 0.3 us after the SEL edge, makes 88% of its step by 1 us and then settles with a time
+constant of about 0.26 us (function testbench, SEL from C1 to C2 = C1 + 2%, at each corner
+on the extracted core and clock generator, the figures behind the testbenches' waits), as
+the step response below shows for the CI run. Every SEL edge also kicks the bias current
+up by about 0.4%, whatever the sign of the step, and the kick's tail halves about every
+0.5 us (offset testbench with an equal pair, design notes, "Offset settling after SEL with
+the drawn clock generator"). The kick helps a step to the larger capacitor and opposes a
+step to the smaller one, which therefore first moves the wrong way, is slower and does not
+make 88% of its step by 1 us. The sequencer waits 2.0 us after each change of SEL before
+its gate opens.
+
+At tt, ss_cold and ff_hot the ring reaches 90% of its final frequency within 4 us of the
+later of the supply ramp's end and the clock's start (row ``startup``, the start-up
+testbench's corners). With the clock started late at ss, 1.62 V and -40 C with the
+passives low, a crossing where the start-up testbench does not run, it takes longer than
+4 us. The testbenches take their first window about 6 us after the later of the two, when
+the bias has settled to within 5 ppm.
 
 Connect OUT to a pad buffer for the tester and to the ring input of the sequencer. Every
 testbench loads OUT with ``sky130_fd_sc_hd__buf_16`` on its own supply, driving 2 pF, and

@@ -7,7 +7,7 @@ cases (R2-1 to R2-4). The table keeps each finding with its failing case, its se
 the fix or the reason for none, and the test or run that covers it. Testbench names are
 those of ``signoff/capmon.toml``, and rows are named as there. A third review, of the
 first cut's runs, added DR-12 to DR-20, a fourth, of the drawn core and clock generator,
-added DR-21 to DR-25, DR-31 came with the reading's noise, and B-1 to B-3 are cases met while the model, the
+added DR-21 to DR-25, DR-31 came with the reading's noise, DR-32 with a correction of the datasheet, and B-1 to B-3 are cases met while the model, the
 sequencer and the whole-circuit testbench were built. Figures up to R2-4 are from the schematic, and
 later ones from the extracted core where they name it. "CI run" means the sign-off run of
 ``.ci/run`` on commit 3612195.
@@ -177,7 +177,7 @@ later ones from the extracted core where they name it. "CI run" means the sign-o
        ``reset`` keep the draw). Holding VBN high at time zero did not make it settle from
        above at ss_cold (design notes), so the second run starts with a fast ramp instead.
      - ``make crossings`` runs 10 seeded samples at tt and at ss_cold, each at its corner's
-       slowest ramp and clock case: t90 from 2.78 to 3.15 us at tt and from 2.24 to 2.63 us
+       slowest ramp and clock case: t90 from 2.33 to 2.72 us at tt and from 2.37 to 3.13 us
        at ss_cold, every sample within 4 us (crossings record).
    * - DR-14
      - A sweep that sits between two subharmonics shows no pull, and a fix that moves the
@@ -311,6 +311,12 @@ later ones from the extracted core where they name it. "CI run" means the sign-o
        core, such as chopping the mirror with the clock.
      - ``noise`` at every corner (row ``reading_noise``, on pending). Design notes, section
        "Reading noise from the NMOS mirror".
+   * - DR-32
+     - The datasheet and README stated OUT's high level, the SEL step response and start-up
+       within 4 us for more cases than were run.
+     - moderate
+     - Each statement narrowed to the cases run.
+     - None; documents only.
    * - B-1
      - A reset held low from time zero with no clock edge while it is low leaves the
        sequencer's start-up counter unknown in Icarus, because an asynchronous reset acts

@@ -57,7 +57,7 @@ its sequencer and gives the electrical table and curves over corners.
 | VSS | ground | substrate and ground |
 | CLK | input | 50 MHz reference, full swing |
 | SEL | input | 0 selects C1, 1 selects C2, taken in while PH1 is high |
-| OUT | output | ring frequency, square wave from VSS to the ring's rail (about 45 to 60 mV under VDD, estimated from the ring block's current, ring testbench, schematic) for a pad buffer |
+| OUT | output | ring frequency, square wave from VSS to the ring's filtered rail, which sits under VDD by the ring's current through the 5 kOhm rail resistor, for a pad buffer |
 
 ## Results
 
@@ -163,8 +163,12 @@ with 100 ps and 200 ps edges, feeds VDD through 10 Ohm, and loads OUT with
 least-squares line through the rising crossings of the pad output over 20 ring periods,
 after the supply ramp plus 3 us of start-up and 3 us of settling. After each SEL edge or
 step of C2 the testbench waits until the step's remainder is under 5 ppm of f (20 ppm in
-the sweeps), from the step response measured at each corner: 0.3 us of dead time, 88% of
-the step by 1 us, then an exponential tail of 0.26 us. dC/C is applied to one of C2's two units, either by
+the sweeps), from the step response to the larger capacitor that the function testbench
+measured at each corner (SEL from C1 to C2 = C1 + 2%): 0.3 us of dead time, 88% of the step
+by 1 us, then an exponential tail of 0.26 us. Every SEL edge also kicks the bias current up
+by about 0.4%, with a tail that halves about every 0.5 us, so a step to the smaller
+capacitor through SEL first moves the wrong way, is slower and does not make 88% of its
+step by 1 us. dC/C is applied to one of C2's two units, either by
 resizing it in the netlist with the kit's dw or by altering its capacitance to the value
 that the kit's model gives the resized unit.
 
