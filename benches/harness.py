@@ -403,11 +403,12 @@ class Timing:
     F_LOW |= {("tt", 1.78, 27): 10.0e6, ("tt", 1.82, 27): 10.0e6, ("tt", 1.8, 17): 10.0e6,
               ("tt", 1.8, 37): 10.0e6}
     F_OTHER = 5e6
-    # Step response of f after a SEL edge to the larger capacitor (function testbench,
-    # C2 = C1 + 2%, at each corner): 0.3 us of dead time, then 88% of the step by 1.0 us,
-    # and from there an exponential tail of 0.26 us. Every SEL edge also kicks the bias
-    # current up by about 0.4%, with a tail that halves about every 0.5 us, so a step to the
-    # smaller capacitor first moves the wrong way and does not make 88% of its step by 1 us.
+    # Step response assumed by the waits: 12% of the step left 1.0 us after a SEL edge, and
+    # from there an exponential tail of 0.26 us. The function testbench's step to the larger
+    # capacitor (C2 = C1 + 2%) left 12%, 17% and 7% at 1 us at tt, ss_cold and ff_hot, with
+    # tails of 0.20, 0.25 and 0.12 us, and settled to 1.1 to 3.4 ppm (CI run of 06a8cff;
+    # design notes, "Step response after SEL"). Every SEL edge also kicks the bias current
+    # up, by 0.42% at its peak at tt, so a step to the smaller capacitor is slower.
     TAIL_START = 1.0e-6
     TAIL_LEFT = 0.12
     TAIL_TAU = {"tt": 0.26e-6, "ss_cold": 0.26e-6, "ff_hot": 0.26e-6}
@@ -417,7 +418,7 @@ class Timing:
     # alpha by under 1%, and in the same direction on every step.
     SWEEP_RESIDUAL = 20e-6
     # start-up to within 10% of the final frequency, at most 2.95 us at tt, ss_cold and
-    # ff_hot (row startup, CI run of 54433ff)
+    # ff_hot (row startup, CI run of 06a8cff)
     STARTUP = 3e-6
     # the core alone, without the ring's filters, is within 2 ppm of its current by then
     CORE_SETTLED = 5.5e-6

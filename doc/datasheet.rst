@@ -55,7 +55,7 @@ Macro ports
    * - OUT
      - output
      - ring frequency, a square wave from VSS to the ring's filtered rail, which sits under
-       VDD by the ring's current through the 5 kOhm rail resistor
+       VDD by the ring's current through the 5 kOhm rail resistor (ring netlist, schematic)
 
 Using the macro
 ---------------
@@ -71,17 +71,17 @@ SEL can change at any time. A latch in the core takes it in while PH1 is high, s
 that arrives in PH2 acts at the next PH1. The select gates therefore change only while the
 switched node is held at VDD, never while a capacitor shares its charge with the bias, and
 the settled frequency hardly depends on the phase of the SEL edge (row ``sel_phase``).
-At tt, ss_cold and ff_hot, for a step to the larger capacitor, the frequency holds for
-about 0.3 us after the SEL edge, makes 88% of its step by 1 us and then settles with a time
-constant of about 0.26 us (function testbench, SEL from C1 to C2 = C1 + 2%, at each corner
-on the extracted core and clock generator, the figures behind the testbenches' waits), as
-the step response below shows for the CI run. Every SEL edge also kicks the bias current
-up by about 0.4%, whatever the sign of the step, and the kick's tail halves about every
-0.5 us (offset testbench with an equal pair, design notes, "Offset settling after SEL with
-the drawn clock generator"). The kick helps a step to the larger capacitor and opposes a
-step to the smaller one, which therefore first moves the wrong way, is slower and does not
-make 88% of its step by 1 us. The sequencer waits 2.0 us after each change of SEL before
-its gate opens.
+At tt, ss_cold and ff_hot, for a step to the larger capacitor (SEL from C1 to C2 = C1 +
+2%), the frequency starts to move about 0.2 us after the SEL edge, has made 88% of its step
+by 1.06, 1.17 and 0.91 us, and then settles with a time constant of 0.12 to 0.25 us
+(function testbench on the extracted core and clock generator with the schematic ring, CI
+run of 06a8cff; design notes, "Step response after SEL"), as the step response below
+shows at tt. Every SEL edge also kicks the bias current up, whatever the sign of the step:
+with an equal pair at tt the kick peaks at 0.42% 0.2 us after the edge and then halves
+about every 0.3 us (offset testbench on the extracted core and clock generator, same run).
+The kick helps a step to the larger capacitor and opposes a step to the smaller one, which
+therefore first moves the wrong way and is slower than the figures above. The sequencer
+waits 2.0 us after each change of SEL before its gate opens.
 
 At tt, ss_cold and ff_hot the ring reaches 90% of its final frequency within 4 us of the
 later of the supply ramp's end and the clock's start (row ``startup``, the start-up

@@ -728,6 +728,32 @@ offset_mismatch from -0.074 to 0.064% at tt, -0.145 to 0.126% at ss_cold and -0.
 tt only). Back on the ramp start, the nominal run at tt reads 4.8 ppm and 0.00093% of
 offset (``signoff sim --samples 0``); the samples were not rerun on it.
 
+Step response after SEL
+-----------------------
+
+The datasheet gave the waits' assumed step response (0.3 us of dead time, 88% of the step
+by 1 us, a tail of 0.26 us) as measured, for a step of either sign. The PH1 waveforms of the
+function testbench (SEL from C1 to C2 = C1 + 2%) and the nominal offset waveform at tt in the
+CI run of 06a8cff (extracted core and clock generator, schematic ring) were read with a
+scratch script: per-period frequency from ``capmon.measure.period_frequency``, a mean of
+three periods, the tail fitted from 1 to 2 us after the edge, and the offset testbench's bias
+current in cycle means against its 25 cycles before the edge. No simulation was added.
+
+=======  ========  ============  ========  ========  ===============
+Corner   5% at     left at 1 us  88% at    tail      settle_function
+=======  ========  ============  ========  ========  ===============
+tt       0.24 us   12.4%         1.06 us   0.20 us   1.1 ppm
+ss_cold  0.25 us   16.7%         1.17 us   0.25 us   3.1 ppm
+ff_hot   0.19 us   7.3%          0.91 us   0.12 us   3.4 ppm
+=======  ========  ============  ========  ========  ===============
+
+At ss_cold more of the step is left at 1 us than the 12% that the waits assume, and the
+shorter tail makes up for it, as settle_function shows. With the equal pair at tt the bias
+current's kick peaks at 0.42% 0.2 us after the edge, reads 0.31% at 0.5 us and 0.10% at
+1 us, and halves about every 0.3 us from there, against 0.5 us in the run of 4e5fd13 (section
+above). It helps the step to the larger capacitor and opposes a step to the smaller one. The
+datasheet, the README and the harness now give these figures.
+
 The ring is pulled by the simulator's time steps
 ------------------------------------------------
 
@@ -1690,6 +1716,15 @@ noise 80, 22,758 in all, and 2,681 wall seconds of plain decks and logic. The 60
 limit is missed by 3 minutes. The step tried in this round, offset runs seeded at the core's
 operating point, was dropped (section "Offset runs seeded at the core's operating point,
 tried and dropped").
+
+The clean-clone CI run of commit 06a8cff, which changed documents only, took 6,996 s
+(117 minutes) on a machine about twice as slow per core, and printed these ngspice CPU
+seconds for ``signoff/capmon.toml``: linearity 16,893, offset 11,237, function 8,117,
+alpha 1,639, model 1,617, whole 803, model_fit 586, core 534 and noise 149, 41,575 in all,
+and 4,900 wall seconds of plain decks and logic. Every testbench took 1.7 to 2 times its
+CPU in the run of e505209, and the run's figures were the same as that of 54433ff. One
+nominal offset run at tt alone on that machine afterwards took 120.7 CPU s, against 62 s a
+run in e505209's CI. The 120-minute bound held by 3 minutes there.
 
 Testbench problems met while changing the circuit
 -------------------------------------------------

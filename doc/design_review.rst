@@ -315,7 +315,7 @@ later ones from the extracted core where they name it. "CI run" means the sign-o
      - The datasheet and README stated OUT's high level, the SEL step response and start-up
        within 4 us for more cases than were run.
      - moderate
-     - Each statement narrowed to the cases run.
+     - Narrowed to the cases run; step figures re-read from the CI run of 06a8cff.
      - None; documents only.
    * - B-1
      - A reset held low from time zero with no clock edge while it is low leaves the

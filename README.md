@@ -57,7 +57,7 @@ its sequencer and gives the electrical table and curves over corners.
 | VSS | ground | substrate and ground |
 | CLK | input | 50 MHz reference, full swing |
 | SEL | input | 0 selects C1, 1 selects C2, taken in while PH1 is high |
-| OUT | output | ring frequency, square wave from VSS to the ring's filtered rail, which sits under VDD by the ring's current through the 5 kOhm rail resistor, for a pad buffer |
+| OUT | output | ring frequency, square wave from VSS to the ring's filtered rail, which sits under VDD by the ring's current through the 5 kOhm rail resistor (ring netlist, schematic), for a pad buffer |
 
 ## Results
 
@@ -163,12 +163,13 @@ with 100 ps and 200 ps edges, feeds VDD through 10 Ohm, and loads OUT with
 least-squares line through the rising crossings of the pad output over 20 ring periods,
 after the supply ramp plus 3 us of start-up and 3 us of settling. After each SEL edge or
 step of C2 the testbench waits until the step's remainder is under 5 ppm of f (20 ppm in
-the sweeps), from the step response to the larger capacitor that the function testbench
-measured at each corner (SEL from C1 to C2 = C1 + 2%): 0.3 us of dead time, 88% of the step
-by 1 us, then an exponential tail of 0.26 us. Every SEL edge also kicks the bias current up
-by about 0.4%, with a tail that halves about every 0.5 us, so a step to the smaller
-capacitor through SEL first moves the wrong way, is slower and does not make 88% of its
-step by 1 us. dC/C is applied to one of C2's two units, either by
+the sweeps). The waits take 12% of the step left 1 us after a SEL edge and a tail of 0.26 us
+from there. The function testbench's step to the larger capacitor (SEL from C1 to
+C2 = C1 + 2%) left 12%, 17% and 7% at 1 us at tt, ss_cold and ff_hot, with tails of 0.20,
+0.25 and 0.12 us, and settle_function read 1.1 to 3.4 ppm (CI run of 06a8cff, extracted
+core and clock generator, schematic ring; design notes, "Step response after SEL"). Every
+SEL edge also kicks the bias current up, by 0.42% at its peak with an equal pair at tt, so
+a step to the smaller capacitor through SEL first moves the wrong way and is slower. dC/C is applied to one of C2's two units, either by
 resizing it in the netlist with the kit's dw or by altering its capacitance to the value
 that the kit's model gives the resized unit.
 
