@@ -85,9 +85,9 @@ waits 2.0 us after each change of SEL before its gate opens.
 
 At tt, ss_cold and ff_hot the ring reaches 90% of its final frequency within 4 us of the
 later of the supply ramp's end and the clock's start (row ``startup``, the start-up
-testbench's corners). With the clock started late at ss, 1.62 V and -40 C with the
-passives low, a crossing where the start-up testbench does not run, it takes longer than
-4 us. The testbenches take their first window about 6 us after the later of the two, when
+testbench's corners). A run outside this project's testbenches found that with the clock
+started late at ss, 1.62 V and -40 C with the passives low, a crossing where the start-up
+testbench does not run, it takes longer than 4 us; that run was not repeated here. The testbenches take their first window about 6 us after the later of the two, when
 the bias has settled to within 5 ppm.
 
 Connect OUT to a pad buffer for the tester and to the ring input of the sequencer. Every

@@ -168,7 +168,7 @@ from there. The function testbench's step to the larger capacitor (SEL from C1 t
 C2 = C1 + 2%) left 12%, 17% and 7% at 1 us at tt, ss_cold and ff_hot, with tails of 0.20,
 0.25 and 0.12 us, and settle_function read 1.1 to 3.4 ppm (CI run of 06a8cff, extracted
 core and clock generator, schematic ring; design notes, "Step response after SEL"). Every
-SEL edge also kicks the bias current up, by 0.42% at its peak with an equal pair at tt, so
+SEL edge also kicks the bias current up, by 0.42% at its peak with an equal pair at tt (offset testbench, same run), so
 a step to the smaller capacitor through SEL first moves the wrong way and is slower. dC/C is applied to one of C2's two units, either by
 resizing it in the netlist with the kit's dw or by altering its capacitance to the value
 that the kit's model gives the resized unit.
